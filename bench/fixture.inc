@@ -1,0 +1,32 @@
+* ============================================================================
+* fixture.inc  Supplies, pin loads and Pufref under test
+* ============================================================================
+
+.csparam xhigh_tc1 = {xhigh_tc1}
+.param t_ramp0 = 10u
+.param t_ramp  = 10u
+.csparam t_ramp0 = {t_ramp0}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vdda_src  vdda_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})  ac 1
+rdda      vdda_s  vdda  10
+vddl_src  vddl_s  0  dc {vddl}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vddl})
+rddl      vddl_s  vddl  10
+
+* ----------------------------------------------------------------------------
+* Block under test
+* ----------------------------------------------------------------------------
+xdut  vdda vddl 0 vref ibias0 ibias1 ibias2 ibias3 test sel_vbe sel_vref sel_iref  pufref
+cref  vref  0  10p
+
+* ----------------------------------------------------------------------------
+* PMOS threshold reference
+* ----------------------------------------------------------------------------
+* A lone mirror-sized device at 0.1 uA per square defines the threshold for
+* the vpg overdrive guard. It has a supply of its own, so the vdda current
+* stays the block's alone.
+vth_src   vth_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
+xvth      vthp  vthp  vth_s  vth_s  sky130_fd_pr__pfet_g5v0d10v5  w=5  l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
+ivth      vthp  0  25n

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_tester.py  Writes the tester side of the top bench
+# ============================================================================
+"""Write bench/tester.inc beside this script.
+
+Run: python3 bench/make_tester.py
+"""
+
+import pathlib
+
+OUTPUT = pathlib.Path(__file__).resolve().with_name("tester.inc")
+
+# ----------------------------------------------------------------------------
+# Frame format
+# ----------------------------------------------------------------------------
+FRAME_KEY   = 0x5A3C
+FRAME_BITS  = 24
+EXTRA_EDGES = 3
+GAP_EDGES   = 2
+TRIM        = 0
+
+MODE_VBE  = 1
+MODE_VREF = 2
+MODE_IREF = 3
+
+# ----------------------------------------------------------------------------
+# Tester timing, integer nanoseconds
+# ----------------------------------------------------------------------------
+SCK_PERIOD = 1000
+SCK_HIGH   = 500
+EDGE       = 5
+
+RESET_RELEASE = 60_000
+READ_NORMAL   = 380_000
+FRAME1_START  = 400_000
+
+DWELL_VBE  = 200_000
+DWELL_VREF = 1_000_000
+DWELL_IREF = 100_000
+
+FRAME_AFTER_READ = 20_000
+SELECT_DROP      = 1_000
+PREDRIVE_HOLD    = 5_000
+FORCE_HOLD       = 10_000
+RESET_AFTER_READ = 20_000
+READ_AFTER_RESET = 200_000
+STOP_AFTER_READ  = 10_000
+
+
+def frame_bits(mode):
+    """Frame bits, most significant first."""
+    word = (FRAME_KEY << 8) | (mode << 4) | TRIM
+    return [(word >> index) & 1 for index in range(FRAME_BITS - 1, -1, -1)]
+
+
+def rising_edge(frame_start, bit):
+    """Rising clock edge that shifts in one bit, counted from 0."""
+    return frame_start + bit * SCK_PERIOD + (SCK_PERIOD - SCK_HIGH)
+
+
+def schedule():
+    """Event times of the top bench and the frames that set the modes."""
+    times = {}
+    frames = []
+
+    times["t_rst1"]    = RESET_RELEASE
+    times["t_read0"]   = READ_NORMAL
+
+    # VBE
+    times["t_frame1"]  = FRAME1_START
+    times["t_decode1"] = rising_edge(FRAME1_START, FRAME_BITS - 1)
+    times["t_sel1"]    = times["t_decode1"] + GAP_EDGES * SCK_PERIOD
+    times["t_read1"]   = times["t_sel1"] + DWELL_VBE
+    frames.append((times["t_frame1"], MODE_VBE))
+
+    # VREF_RAW with the pin pre-driven to 1.2 V
+    times["t_frame2"]  = times["t_read1"] + FRAME_AFTER_READ
+    times["t_decode2"] = rising_edge(times["t_frame2"], FRAME_BITS - 1)
+    times["t_sel2"]    = times["t_decode2"] + GAP_EDGES * SCK_PERIOD
+    times["t_read2"]   = times["t_sel2"] + DWELL_VREF
+    times["t_pre0"]    = times["t_decode2"] + SELECT_DROP
+    times["t_pre1"]    = times["t_sel2"] + PREDRIVE_HOLD
+    frames.append((times["t_frame2"], MODE_VREF))
+
+    # replica current with the pin forced to 1.0 V
+    times["t_frame3"]  = times["t_read2"] + FRAME_AFTER_READ
+    times["t_decode3"] = rising_edge(times["t_frame3"], FRAME_BITS - 1)
+    times["t_sel3"]    = times["t_decode3"] + GAP_EDGES * SCK_PERIOD
+    times["t_read3"]   = times["t_sel3"] + DWELL_IREF
+    times["t_force0"]  = times["t_decode3"] + SELECT_DROP
+    times["t_force1"]  = times["t_read3"] + FORCE_HOLD
+    frames.append((times["t_frame3"], MODE_IREF))
+
+    # reset back to normal mode
+    times["t_rst0"]    = times["t_read3"] + RESET_AFTER_READ
+    times["t_read4"]   = times["t_read3"] + READ_AFTER_RESET
+    times["t_stop"]    = times["t_read4"] + STOP_AFTER_READ
+    return times, frames
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+def clock_levels(frames):
+    """Clock level changes as (time, level)."""
+    changes = []
+    for start, _ in frames:
+        for bit in range(FRAME_BITS + EXTRA_EDGES):
+            rise = rising_edge(start, bit)
+            changes.append((rise, 1))
+            changes.append((rise + SCK_HIGH, 0))
+    return changes
+
+
+def data_levels(frames):
+    """Data level changes as (time, level), each bit valid for a full period."""
+    changes = []
+    for start, mode in frames:
+        for bit, value in enumerate(frame_bits(mode)):
+            changes.append((start + bit * SCK_PERIOD, value))
+        changes.append((start + FRAME_BITS * SCK_PERIOD, 0))
+    return changes
+
+
+def reset_levels(times):
+    """Reset level changes as (time, level)."""
+    return [(times["t_rst1"], 1), (times["t_rst0"], 0)]
+
+
+def pwl_points(changes):
+    """PWL corners from level changes, starting low, each ramp EDGE long."""
+    points = [(0, 0)]
+    level = 0
+    for time, new_level in changes:
+        if new_level == level:
+            continue
+        points.append((time, level))
+        points.append((time + EDGE, new_level))
+        level = new_level
+    return points
+
+
+def microseconds(nanoseconds):
+    """Exact SPICE number in microseconds."""
+    whole, fraction = divmod(nanoseconds, 1000)
+    text = f"{whole}.{fraction:03d}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def pwl_lines(name, node, points):
+    """Voltage source lines, four corners to a line."""
+    words = []
+    for time, level in points:
+        words.append(f"{microseconds(time):>10} {'{vddl}' if level else '0':>6}")
+    lines = [f"{name}  {node}  0  pwl("]
+    for start in range(0, len(words), 4):
+        lines.append("+ " + "  ".join(words[start:start + 4]))
+    lines.append("+ )")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+def ruled(title):
+    return ["", "* " + "-" * 76, f"* {title}", "* " + "-" * 76]
+
+
+def deck(times, frames):
+    lines = [
+        "* Written by bench/make_tester.py. Edit that script, not this file.",
+        "* " + "=" * 76,
+        "* tester.inc  Tester drive and co-simulated test-mode controller",
+        "* " + "=" * 76,
+    ]
+
+    lines += ruled("Event times")
+    lines.append(f"* Times on the tester pins mark the start of a {EDGE} ns edge.")
+    width = max(len(name) for name in times)
+    for name, value in sorted(times.items(), key=lambda item: item[1]):
+        lines.append(f".param {name:<{width}} = {microseconds(value)}")
+
+    lines += ruled("Tester clock, data and reset at vddl")
+    lines += pwl_lines("vtm_sck", "tm_sck_drive", pwl_points(clock_levels(frames)))
+    lines.append("")
+    lines += pwl_lines("vtm_sdi", "tm_sdi_drive", pwl_points(data_levels(frames)))
+    lines.append("")
+    lines += pwl_lines("vtm_rst_n", "tm_rst_n_drive", pwl_points(reset_levels(times)))
+    lines += [
+        "",
+        "* tester output resistance",
+        "rtm_sck    tm_sck_drive    tm_sck    100",
+        "rtm_sdi    tm_sdi_drive    tm_sdi    100",
+        "rtm_rst_n  tm_rst_n_drive  tm_rst_n  100",
+    ]
+
+    lines += ruled("Controller, co-simulated by Verilator")
+    lines += [
+        "* XSPICE bridges and gates default to 1 ns, so every delay is set here.",
+        "* d_cosim lists each vector from its top bit down.",
+        "atm_in          [tm_rst_n tm_sdi tm_sck]  [tm_rst_n_d tm_sdi_d tm_sck_d]  tm_input",
+        "atm_controller  [tm_rst_n_d tm_sdi_d tm_sck_d]  [sel_iref_d sel_vref_d sel_vbe_d]  tm_controller",
+        "atm_out         [sel_iref_d sel_vref_d sel_vbe_d]  [sel_iref_in sel_vref_in sel_vbe_in]  tm_output",
+        "",
+        "* input threshold at half vddl",
+        ".model tm_input       adc_bridge  in_low={0.5*vddl}  in_high={0.5*vddl}  rise_delay=1n  fall_delay=1n",
+        "+ rise_delay=0.2n  fall_delay=0.2n",
+        "",
+        "* no delay of its own, the bridges and buffers make it",
+        ".model tm_controller  d_cosim  simulation=\"$ROOT/build/cosim/pufref_tmctl_cosim.so\"",
+        "+ delay=0.5n",
+        "",
+        "* 10 ns edges into the kit buffers",
+        ".model tm_output      dac_bridge  out_low=0  out_high={vddl}  out_undef={0.5*vddl}  t_rise=10n  t_fall=10n",
+        "+ t_rise=0.2n  t_fall=0.2n",
+    ]
+
+    lines += ruled("Select buffers, kit cells on vddl")
+    lines += [
+        "xtm_buf_vbe   sel_vbe_in   0  0  vddl  vddl  sel_vbe   sky130_fd_sc_hd__buf_1",
+        "xtm_buf_vref  sel_vref_in  0  0  vddl  vddl  sel_vref  sky130_fd_sc_hd__buf_1",
+        "xtm_buf_iref  sel_iref_in  0  0  vddl  vddl  sel_iref  sky130_fd_sc_hd__buf_1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    times, frames = schedule()
+    OUTPUT.write_text(deck(times, frames))
+    for name, value in sorted(times.items(), key=lambda item: item[1]):
+        print(f"{name:<10}{value / 1000:10.3f} us")
+
+
+if __name__ == "__main__":
+    main()

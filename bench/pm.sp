@@ -1,0 +1,84 @@
+* pm.sp  Reference buffer loop gain with 10 pF by Tian probe, body TC restored
+
+.include circuit/pufref.sp
+
+* ----------------------------------------------------------------------------
+* Reference with the buffer loop brought out
+* ----------------------------------------------------------------------------
+* The leaves are wired as in pufref, except that the buffer's inverting input
+* is a port, so the probe can sit between vref and inn.
+.subckt pufref_loop vdda vss vref inn
+xstartup  vdda vss vpg vpc vnc                  pufref_startup
+xcore     vdda vss vpg vpc vref_raw vbe         pufref_core
+xcbias    vdda vss vpg vpc vnc vng              pufref_cbias
+xbuffer   vdda vss vpg vpc vref_raw inn vref    pufref_buffer
+.ends pufref_loop
+
+.csparam xhigh_tc1 = {xhigh_tc1}
+.param t_ramp0 = 10u
+.param t_ramp  = 10u
+
+vdda_src  vdda_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
+rdda      vdda_s  vdda  10
+xdut      vdda  0  vref  inn  pufref_loop
+cref      vref  0  10p
+
+* Both probe sources are 0 at DC, so the operating point is the closed loop's.
+vprobe    inn   vref  dc 0  ac 1
+iprobe    0     vref  dc 0  ac 0
+
+vth_src   vth_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
+xvth      vthp  vthp  vth_s  vth_s  sky130_fd_pr__pfet_g5v0d10v5  w=5  l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
+ivth      vthp  0  25n
+
+.control
+set num_threads=1
+.include bench/restore_loop.inc
+
+* settled state from the supply ramp
+tran 0.5u 200u 0 2u
+meas tran vref_end avg v(vref) from=190u to=200u
+set vref_settled = "$&vref_end"
+
+op
+let check_vref  = v(vref)
+let check_idd   = -i(vdda_src)
+let check_index = -1
+.include bench/core_check.inc
+let op_shift = abs(v(vref) - $vref_settled)
+if op_shift gt 1m
+  echo "operating point differs from the settled transient by $&op_shift V"
+  unset core_good
+end
+
+* voltage injection
+ac dec 40 10 10meg
+let vout_v   = v(vref)
+let iprobe_v = vprobe#branch
+
+* current injection
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 10meg
+let vout_i   = v(vref)
+let iprobe_i = vprobe#branch
+let vout_v   = ac1.vout_v
+let iprobe_v = ac1.iprobe_v
+
+* Tian's combination of the two injections
+let tv       = -vout_v / (vout_v + 1)
+let ti       = -(1 + iprobe_i) / iprobe_i
+let loop     = (tv * ti - 1) / (tv + ti + 2)
+let loop_db  = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac gbw_hz when loop_db=0 cross=1
+meas ac phase_at_gbw find loop_deg at=gbw_hz
+
+if $?core_good
+  let pm_deg  = 180 + phase_at_gbw
+  let gbw_khz = gbw_hz / 1e3
+  echo "pm_deg = $&pm_deg"
+  echo "gbw_khz = $&gbw_khz"
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+* startup.sp  Pufref start-up from a 10 us supply ramp, body TC restored
+
+.include circuit/pufref.sp
+.include bench/fixture.inc
+.include bench/loads.inc
+.include bench/idle.inc
+
+.control
+set num_threads=1
+.include bench/restore_top.inc
+
+tran 0.1u 210u 0 0.2u
+meas tran vref_final avg v(vref) from=200u to=210u
+meas tran idd_avg avg i(vdda_src) from=200u to=210u
+let check_vref = vref_final
+let check_idd  = -idd_avg
+let check_index = length(time) - 1
+.include bench/core_check.inc
+
+* last time outside the 1 % band, counted from the start of the ramp
+let outside = abs(v(vref) - vref_final) gt (0.01 * vref_final)
+let t_last  = vecmax(time * outside)
+if $?core_good
+  let startup_us = (t_last - t_ramp0) * 1e6
+  echo "startup_us = $&startup_us"
+end
+.endc
+.end

@@ -1,0 +1,141 @@
+# ============================================================================
+# make_cases.py  Writes the measurement test inputs
+# ============================================================================
+
+import math
+import os
+import sys
+
+HEADER = "# Written by tests/cases/make_cases.py. Edit the generator, not this file.\n"
+
+# bowl curve
+BOWL_VERTEX_C = 30.0
+BOWL_SPREAD_V = 2.0e-3
+BOWL_PEAK_V = 1.2
+BOWL_CURVATURE = BOWL_SPREAD_V / (125.0 - BOWL_VERTEX_C) ** 2
+
+# linear curve
+LINE_CENTRE_C = 42.5
+LINE_SLOPE_V = 10e-6
+
+# supply responses
+FIRST_ORDER_GAIN = 1e-3
+FIRST_ORDER_ZERO_HZ = 1e3
+DIFFERENTIATOR_UNITY_HZ = 1e6
+
+
+def sweep(start, stop, step):
+    count = int(round((stop - start) / step))
+    return [start + step * index for index in range(count + 1)]
+
+
+def bowl(temperature):
+    return BOWL_PEAK_V - BOWL_CURVATURE * (temperature - BOWL_VERTEX_C) ** 2
+
+
+def line(temperature, slope):
+    return 1.2 + slope * (temperature - LINE_CENTRE_C)
+
+
+def first_order(frequency):
+    return FIRST_ORDER_GAIN * complex(1.0, frequency / FIRST_ORDER_ZERO_HZ)
+
+
+def differentiator(frequency):
+    return complex(0.0, frequency / DIFFERENTIATOR_UNITY_HZ)
+
+
+def row(*values):
+    return "".join(f" {value: .8e}" for value in values) + " \n"
+
+
+# ----------------------------------------------------------------------------
+# Temperature sweeps
+# ----------------------------------------------------------------------------
+
+def tc_cases():
+    grid = sweep(-40.0, 125.0, 5.0)
+    cases = {}
+
+    cases["tc_bowl.csv"] = [row(t, bowl(t)) for t in grid]
+
+    # reflected about 42.5 C and written from hot to cold
+    cases["tc_bowl_mirrored.csv"] = [row(85.0 - t, bowl(t)) for t in grid]
+
+    cases["tc_bowl_wrdata3.csv"] = [row(t, t, bowl(t)) for t in grid]
+
+    # points outside -40 to 125 C must be ignored
+    wide = sweep(-55.0, 140.0, 5.0)
+    cases["tc_bowl_wide.csv"] = [row(t, bowl(t)) for t in wide]
+
+    cases["tc_rising.csv"] = [row(t, line(t, LINE_SLOPE_V)) for t in grid]
+    cases["tc_falling.csv"] = [row(t, line(t, -LINE_SLOPE_V)) for t in grid]
+
+    cases["tc_truncated_hot.csv"] = [row(t, bowl(t)) for t in grid if t <= 100.0]
+    cases["tc_truncated_cold.csv"] = [row(t, bowl(t)) for t in grid if t >= -20.0]
+
+    cases["tc_few.csv"] = [row(t, bowl(t)) for t in (-40.0, 27.0, 80.0, 125.0)]
+
+    garbled = [row(t, bowl(t)) for t in grid]
+    garbled[17] = garbled[17].replace("e+00", "x+00")
+    cases["tc_garbled.csv"] = garbled
+
+    unknown = [row(t, bowl(t)) for t in grid]
+    unknown[9] = row(grid[9], math.nan)
+    cases["tc_nan.csv"] = unknown
+
+    cases["tc_empty.csv"] = []
+    return cases
+
+
+# ----------------------------------------------------------------------------
+# Frequency sweeps
+# ----------------------------------------------------------------------------
+
+def psrr_cases():
+    decades = [10.0 ** (index / 10.0) for index in range(10, 61)]
+    octaves = [700.0 * 2.0 ** index for index in range(-6, 11)]
+    cases = {}
+
+    def complex_rows(frequencies, response):
+        return [row(f, response(f).real, response(f).imag) for f in frequencies]
+
+    cases["psrr_first_order.csv"] = complex_rows(decades, first_order)
+
+    cases["psrr_first_order_wrdata4.csv"] = [
+        row(f, first_order(f).real, f, first_order(f).imag) for f in decades]
+
+    # 1 kHz falls between 700 Hz and 1.4 kHz
+    cases["psrr_between.csv"] = complex_rows(octaves, differentiator)
+    cases["psrr_between_reversed.csv"] = complex_rows(octaves[::-1], differentiator)
+
+    cases["psrr_above.csv"] = complex_rows([f for f in decades if f >= 2e3], first_order)
+    cases["psrr_below.csv"] = complex_rows([f for f in decades if f <= 500.0], first_order)
+
+    garbled = complex_rows(decades, first_order)
+    garbled[20] = garbled[20][:30] + "\n"
+    cases["psrr_garbled.csv"] = garbled
+
+    unknown = complex_rows(decades, first_order)
+    unknown[20] = row(decades[20], math.nan, 0.0)
+    cases["psrr_nan.csv"] = unknown
+    return cases
+
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+
+def write_cases(folder):
+    cases = {**tc_cases(), **psrr_cases()}
+    for name, lines in sorted(cases.items()):
+        with open(os.path.join(folder, name), "w", encoding="ascii", newline="\n") as handle:
+            handle.write(HEADER)
+            handle.writelines(lines)
+    return sorted(cases)
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    for written in write_cases(target):
+        print(written)
