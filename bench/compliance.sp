@@ -11,14 +11,15 @@
 * enough that the pin capacitance draws under 1 nA
 .param t_hold = 200u
 .csparam t_hold = {t_hold}
-rload0  ibias0  load   10k
+rload0  ibias0  load0  10k
 rload1  ibias1  load1  10k
 rload2  ibias2  load2  10k
 rload3  ibias3  load3  10k
-vsweep  load   0  pwl(0 1.5 {t_hold} 1.5 {t_hold + 20u} 0.5 {t_hold + 220u} 2.5)
-vcopy1  load1  load  0
-vcopy2  load2  load  0
-vcopy3  load3  load  0
+vload0  load0   sweep  0
+vload1  load1   sweep  0
+vload2  load2   sweep  0
+vload3  load3   sweep  0
+vsweep  sweep   0  pwl(0 1.5 {t_hold} 1.5 {t_hold + 20u} 0.5 {t_hold + 220u} 2.5)
 
 .control
 set num_threads=1
@@ -40,10 +41,10 @@ let check_index = hold
 
 * pin current against its value at 1.5 V, over the sweep
 let sweep = time ge (t_hold + 20u)
-let i0 = (v(load) - v(ibias0)) / 10k
-let i1 = (v(load1) - v(ibias1)) / 10k
-let i2 = (v(load2) - v(ibias2)) / 10k
-let i3 = (v(load3) - v(ibias3)) / 10k
+let i0 = -i(vload0)
+let i1 = -i(vload1)
+let i2 = -i(vload2)
+let i3 = -i(vload3)
 let ibias0_err_pct = vecmax(abs(i0 / i0[hold] - 1) * sweep) * 100
 let ibias1_err_pct = vecmax(abs(i1 / i1[hold] - 1) * sweep) * 100
 let ibias2_err_pct = vecmax(abs(i2 / i2[hold] - 1) * sweep) * 100

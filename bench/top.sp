@@ -37,25 +37,26 @@ save v(vref) v(vdda) v(vddl) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vbe) v(
 
 tran 0.2u $&t_stop 0 2u
 
-* readings, each the mean of the 5 us before its time
-define window_mean(vector, at) mean(vector * (time ge (at - 5u)) * (time le at)) / mean((time ge (at - 5u)) * (time le at))
-let vref0      = window_mean(v(vref), t_read0)
-let idd0       = -window_mean(i(vdda_src), t_read0)
-let vbe0       = window_mean(v(xdut.vbe), t_read0)
-let vraw0      = window_mean(v(xdut.vref_raw), t_read0)
-let ib0        = window_mean(-i(vload0), t_read0)
-let ib1        = window_mean(-i(vload1), t_read0)
-let ib2        = window_mean(-i(vload2), t_read0)
-let ib3        = window_mean(-i(vload3), t_read0)
-let test1      = window_mean(v(test), t_read1)
-let vref1      = window_mean(v(vref), t_read1)
-let test2      = window_mean(v(test), t_read2)
-let vref2      = window_mean(v(vref), t_read2)
-let iforce3    = window_mean(i(vforce), t_read3)
-let icore3     = window_mean(@m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id], t_read3)
-let vref3      = window_mean(v(vref), t_read3)
-let vref4      = window_mean(v(vref), t_read4)
-let selects4   = window_mean(v(sel_vbe) + v(sel_vref) + v(sel_iref), t_read4)
+* readings, each the mean of the 5 us before its time; the time axis is
+* passed in, because ngspice binds a vector named in a define at once
+define window_mean(vector, t, at) mean(vector * (t ge (at - 5u)) * (t le at)) / mean((t ge (at - 5u)) * (t le at))
+let vref0      = window_mean(v(vref), time, t_read0)
+let idd0       = -window_mean(i(vdda_src), time, t_read0)
+let vbe0       = window_mean(v(xdut.vbe), time, t_read0)
+let vraw0      = window_mean(v(xdut.vref_raw), time, t_read0)
+let ib0        = window_mean(-i(vload0), time, t_read0)
+let ib1        = window_mean(-i(vload1), time, t_read0)
+let ib2        = window_mean(-i(vload2), time, t_read0)
+let ib3        = window_mean(-i(vload3), time, t_read0)
+let test1      = window_mean(v(test), time, t_read1)
+let vref1      = window_mean(v(vref), time, t_read1)
+let test2      = window_mean(v(test), time, t_read2)
+let vref2      = window_mean(v(vref), time, t_read2)
+let iforce3    = window_mean(i(vforce), time, t_read3)
+let icore3     = window_mean(@m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id], time, t_read3)
+let vref3      = window_mean(v(vref), time, t_read3)
+let vref4      = window_mean(v(vref), time, t_read4)
+let selects4   = window_mean(v(sel_vbe) + v(sel_vref) + v(sel_iref), time, t_read4)
 
 let check_vref  = vref0
 let check_idd   = idd0
