@@ -24,3 +24,30 @@ $(COSIM_LIB): $(COSIM_SRC)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module $(COSIM_TOP) $(COSIM_SRC)
 	mv $(COSIM_DIR)/.so $@
+
+# ----------------------------------------------------------------------------
+# Whole circuit at typical
+# ----------------------------------------------------------------------------
+.PHONY: sim test generated
+
+sim: cosim
+	signoff sim signoff/pufref.toml top --corner tt
+	signoff sim signoff/pufref.toml idd --corner tt
+
+# ----------------------------------------------------------------------------
+# Generated benches and test cases
+# ----------------------------------------------------------------------------
+generated:
+	python3 bench/make_restore.py
+	python3 bench/make_tester.py
+	python3 tests/cases/make_cases.py
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+# signoff exits non-zero on FAIL and ERROR, and its last line is the verdict.
+test: cosim
+	python3 -m pytest -q tests
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/pufref.toml

@@ -12,6 +12,7 @@ set num_threads=1
 tran 0.1u 210u 0 0.2u
 meas tran vref_final avg v(vref) from=200u to=210u
 meas tran idd_avg avg i(vdda_src) from=200u to=210u
+meas tran vref_peak max v(vref)
 let check_vref = vref_final
 let check_idd  = -idd_avg
 let check_index = length(time) - 1
@@ -21,6 +22,7 @@ let check_index = length(time) - 1
 let outside = abs(v(vref) - vref_final) gt (0.01 * vref_final)
 let t_last  = vecmax(time * outside)
 if $?core_good
+  wrdata startup.csv v(vref) v(vdda)
   let startup_us = (t_last - t_ramp0) * 1e6
   echo "startup_us = $&startup_us"
 end

@@ -33,6 +33,7 @@ set num_threads=1
 save v(vref) v(vdda) v(vddl) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vbe) v(xdut.vref_raw)
 + v(sel_vbe) v(sel_vref) v(sel_iref) i(vdda_src) i(vforce) i(vload0) i(vload1) i(vload2) i(vload3)
 + @m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xcore.xnr3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xnr4.msky130_fd_pr__nfet_g5v0d10v5[id]
 .include bench/restore_top.inc
 
 tran 0.2u $&t_stop 0 2u
@@ -53,7 +54,11 @@ let vref1      = window_mean(v(vref), time, t_read1)
 let test2      = window_mean(v(test), time, t_read2)
 let vref2      = window_mean(v(vref), time, t_read2)
 let iforce3    = window_mean(i(vforce), time, t_read3)
-let icore3     = window_mean(@m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id], time, t_read3)
+* core branch current, the four R1-side NMOS drain currents; the body
+* current of a res_xhigh_po B source reads without its restored TC
+let icore_all  = @m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id]
++ + @m.xdut.xcore.xnr3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let icore3     = window_mean(icore_all, time, t_read3)
 let vref3      = window_mean(v(vref), time, t_read3)
 let vref4      = window_mean(v(vref), time, t_read4)
 let selects4   = window_mean(v(sel_vbe) + v(sel_vref) + v(sel_iref), time, t_read4)

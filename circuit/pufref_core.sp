@@ -46,16 +46,24 @@ xco2  vref_raw vpc po   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=1   ad=1.16  
 * ----------------------------------------------------------------------------
 * NMOS pair, 3 : 1
 * ----------------------------------------------------------------------------
-* 100 um2 on the R1 side and 300 um2 on the Q1 side hold the pair offset
-* near 1 mV; L = 10 um keeps the R1-side Early voltage high for PSRR
+* 200 um2 on the R1 side and 600 um2 on the Q1 side hold the pair offset
+* near 0.7 mV; L = 10 um keeps the R1-side Early voltage high for PSRR
 xna1  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xna2  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xna3  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xna4  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xna5  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xna6  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna7  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna8  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna9  nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna10 nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna11 nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xna12 nb    nb    e1    vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xnr1  vpg   nb    r1t   vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xnr2  vpg   nb    r1t   vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xnr3  vpg   nb    r1t   vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xnr4  vpg   nb    r1t   vss   sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * ----------------------------------------------------------------------------
 * R1, seven units

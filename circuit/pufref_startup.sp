@@ -47,10 +47,13 @@ xpu10 kick  vnc   pu9   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.1
 * Injectors
 * ----------------------------------------------------------------------------
 * pull vpg and vpc down together while kick is high, so current can pass
-* the cascodes and reach the sense branch; L = 10 um limits the kick to
-* about 2 uA
-xnk1  vpg   kick  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=10  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnk2  vpc   kick  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=10  ad=0.12  as=0.12  pd=1.42  ps=1.42
+* the cascodes and reach the sense branch
+* The diode on kick makes the injectors a 1:10 mirror of the pull-up, so
+* the kick stays near 3 uA. A kick set by the full supply on the injector
+* gates drove VREF to 2.06 V during start-up.
+xnkc  kick  kick  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=10  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnk1  vpg   kick  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=4     l=10  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xnk2  vpc   kick  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=4     l=10  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Wire load estimate

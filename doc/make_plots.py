@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_plots.py  Datasheet curves from a sign-off run
+# ============================================================================
+"""Draw doc/vref_temperature.png, doc/startup.png and doc/psrr.png from the
+run folders that `signoff run signoff/pufref.toml` leaves in
+build/signoff/pufref/spec. Run from the project root after such a run."""
+
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "pufref" / "spec"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def columns(path):
+    if not path.is_file():
+        sys.exit(f"make_plots: {path} is missing; run signoff first")
+    return np.loadtxt(path, ndmin=2).T
+
+
+def vref_temperature():
+    data = columns(RUNS / "tc" / "tt" / "tc.csv")
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.plot(data[0], data[1] * 1e3, marker=".")
+    axis.set_xlabel("Temperature (C)")
+    axis.set_ylabel("VREF (mV)")
+    axis.set_title("VREF against temperature, tt, 3.3 V, schematic")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "vref_temperature.png", dpi=100)
+
+
+def startup():
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = columns(RUNS / "startup" / corner / "startup.csv")
+        axis.plot(data[0] * 1e6, data[1], label=corner)
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("VREF (V)")
+    axis.set_title("Start-up from a 10 us ramp at 10 us, schematic")
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "startup.png", dpi=100)
+
+
+def psrr():
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = columns(RUNS / "psrr" / corner / "psrr.csv")
+        magnitude = np.hypot(data[1], data[2])
+        axis.semilogx(data[0], -20 * np.log10(magnitude), label=corner)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("Supply rejection at vref with 10 pF, schematic")
+    axis.legend()
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "psrr.png", dpi=100)
+
+
+if __name__ == "__main__":
+    vref_temperature()
+    startup()
+    psrr()
