@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * The sense copy sits behind its own vpc cascode, so it reads only current
 * that the cascodes pass. A low vpg with vpc still high reads as no current.
-* about 1/18 of a unit, 14 nA at tt
+* about 1/8 of a unit, 30 nA at tt
 xps1  ps1   vpg   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xps2  ps2   vpg   ps1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xps3  ps3   vpg   ps2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -29,8 +29,8 @@ xnr8  kick  sense vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=4   ad=0.2
 * ----------------------------------------------------------------------------
 * Kick pull-up
 * ----------------------------------------------------------------------------
-* Gate on vnc, which sits at 0 V while no current flows and near 1.4 V once
-* the core runs, so the pull-up is strong before start and near 25 nA after.
+* Gate on vnc, which sits at 0 V while no current flows and near 1.04 V once
+* the core runs, so the pull-up is strong before start and 29 to 72 nA after.
 * 200 um of series gate keeps it below the release at every corner.
 xpu1  pu1   vnc   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpu2  pu2   vnc   pu1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42

@@ -1,0 +1,122 @@
+=========================
+Pufref design failures
+=========================
+
+Each failure met while the schematic was brought up is listed below with its
+cause and its fix. Figures are from ``signoff sim`` runs of the bench named,
+on the schematic.
+
+1 Start-up
+==========
+
+1.1 Core held by its own start-up
+---------------------------------
+
+The first start-up pulled its kick node up with a PMOS stack whose gate sat
+on vss. The stack carried 310 nA at tt instead of the 10 nA intended, and the
+1:4 release could not pull kick down. The core settled with kick at 0.72 V,
+vpc at 0.1 V and VREF_RAW at 2.96 V (probe bench, tt). The pull-up gate now
+sits on vnc, which is 0 V before start and near 1.04 V once the core runs,
+the stack is ten devices long and the release is 1:8.
+
+1.2 VREF overshoot to 2.06 V
+----------------------------
+
+With the injector gates driven to the full supply, the kick drew several
+microamperes, and the large vpg capacitance let the core run far above its
+current for about 20 us. VREF rose to 2.06 V at tt and 1.85 V at ss_cold
+during start-up (startup bench, vref_peak), which would stress 1.8 V loads
+on the reference. A diode on kick now makes the injectors a 1:10 mirror of
+the pull-up. With the final core the peak is 1.209 V at tt, 1.256 V at
+ss_cold and 1.206 V at ff_hot, and start-up takes 47 to 55 us.
+
+1.3 Start-up current above its budget
+-------------------------------------
+
+Once the core runs, the start-up still draws its sense copy and the pull-up
+current that the release sinks, 83 nA at tt against the 50 nA budgeted. The
+figure comes from a scratch transient, not a committed bench, that saved the
+drain currents of the sense and pull-up devices (29 to 72 nA in the pull-up
+over the three corners). A weaker pull-up, which also sets the kick, has not
+been tried. The supply current is 3.99 uA at tt against the 8 uA limit.
+
+2 Core and bias
+===============
+
+2.1 vpg overdrive guard missed at ss_cold
+-----------------------------------------
+
+With a mirror unit of two series w=5 l=20 devices, the vpg overdrive was
+0.195 V at ss_cold against the guard's 0.2 V, so every ss_cold bench refused
+to print (idd bench). The unit became three series devices (W/L of 0.083),
+which gives 0.25 V at ss_cold and lowered the mismatch sigma. The buffer
+copies, test-mux replica and cbias copies were resized with it. Before the
+buffer copies were resized they drew 1.5 times their current, and the vdda
+current at ff_hot reached 9.1 uA, outside the guard's window.
+
+2.2 Mismatch sigma above the budget
+-----------------------------------
+
+The 30-seed sigma read 8.3 to 10.4 mV with 100 um2 on the R1 side of the NMOS
+pair. The budget is 8.5 mV, and a 30-seed sigma spreads by about 13 %. The
+pair was doubled to 200 and 600 um2, and the sigma reads 7.4 mV (mismatch
+bench, tt).
+
+3 Benches
+=========
+
+3.1 Sink compliance read through the load drop
+----------------------------------------------
+
+The compliance bench first took the sink current from the drop across the
+10 kohm load. At ngspice's default relative tolerance the 1.5 V node is only
+solved to about 1.5 mV, a quarter of the 5.7 mV drop at ss_cold, and the bench
+read 2.9 % at tt and 4.0 % at ss_cold. The current is now read from 0 V
+sources in series with each load, and every run uses reltol=1e-4. The same
+sinks read 0.35 % and 1.24 %.
+
+3.2 Replica current compared with the resistor's B source
+---------------------------------------------------------
+
+The top bench first took the core branch current from the B source of the
+first R1 segment. That current is reported without the restored temperature
+coefficient, so the readback error read 16 % at ss_cold and 25 % at ff_hot. The
+bench now adds the drain currents of the R1-side NMOS devices, and the error
+is below 0.7 % at every corner.
+
+3.3 AC operating point at 0 V
+-----------------------------
+
+The operating point of the pm and psrr benches used the value of the supply
+ramp at time 0, so the core was computed with no supply. The core check
+refused the point. The supply sources now carry a DC value, and the operating
+point is held to the settled VREF of the ramp transient within 1 mV.
+
+3.4 Time axis bound at definition
+---------------------------------
+
+ngspice resolves a vector named inside a ``define`` when the function is
+defined. Functions defined before the first transient of the sequencing bench
+found no time axis, and functions defined after one would read that plot.
+The time axis is now an argument of every such function.
+
+3.5 Pre-drive overlapping VBE mode
+----------------------------------
+
+The first tester schedule started the 1.2 V pre-drive of the test pin before
+the VREF_RAW frame was decoded, while the VBE gate was still closed. The
+pre-drive now starts 1 us after the decoding edge of the VREF_RAW frame, once
+sel_vbe has fallen, and the 1.0 V force of current mode starts 1 us after the
+decoding edge of its frame.
+
+4 Test mux
+==========
+
+4.1 Shifter held on after vddl is lost
+--------------------------------------
+
+A weak pull-down on the shifter output alone cannot release a shifter that is
+latched on when vddl disappears, because nothing then holds the other latch
+node low. A weak pull-up on the complementary node, biased from vpg, was
+added. The gate drive falls below 40 uV within 0.5 ms of losing vddl in
+VREF_RAW mode (seq bench).
