@@ -17,11 +17,11 @@ rather than its value at 27 C, so the figure does not depend on whether the
 sweep holds a point at 27 C.
 """
 
-import math
-import os
 import sys
 
 import numpy as np
+
+from wrdata import MeasureError, read_rows, repeated_column, run_post
 
 TEMP_LOW_C = -40.0
 TEMP_HIGH_C = 125.0
@@ -30,55 +30,25 @@ MINIMUM_POINTS = 5
 FILE_NAME = "tc.csv"
 
 
-class MeasureError(Exception):
-    """Raised when no valid figure can be computed."""
-
-
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
 
 def read_sweep(path):
     """Return (temperatures, vref) arrays read from a wrdata file."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
     temperatures = []
     voltages = []
-    for number, line in enumerate(lines, start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-
-        try:
-            fields = [float(field) for field in text.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot parse '{text}'") from None
-        if not all(math.isfinite(value) for value in fields):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-
+    for number, fields in read_rows(path):
         if len(fields) == 2:
             temperature, voltage = fields
         elif len(fields) == 3:
             temperature, repeated, voltage = fields
-            if not math.isclose(temperature, repeated, rel_tol=1e-9, abs_tol=1e-9):
-                raise MeasureError(
-                    f"{path}:{number}: temperature columns disagree "
-                    f"({temperature} and {repeated})")
+            repeated_column(path, number, temperature, repeated, "temperature")
         else:
             raise MeasureError(
                 f"{path}:{number}: expected 2 or 3 columns, found {len(fields)}")
-
         temperatures.append(temperature)
         voltages.append(voltage)
-
-    if not temperatures:
-        raise MeasureError(f"{path}: no data")
     return np.array(temperatures), np.array(voltages)
 
 
@@ -128,23 +98,9 @@ def box_tc(temperatures, voltages):
 # Command
 # ----------------------------------------------------------------------------
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("boxtc: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
-    try:
-        temperatures, voltages = read_sweep(os.path.join(folder, FILE_NAME))
-        figures = box_tc(temperatures, voltages)
-    except MeasureError as error:
-        print(f"boxtc: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def measure(path):
+    return box_tc(*read_sweep(path))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("boxtc", FILE_NAME, measure))

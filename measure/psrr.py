@@ -15,18 +15,14 @@ The magnitude in dB is interpolated linearly against log10 of frequency, and
 the figure is -20 log10 |H| at 1 kHz, positive when the supply is rejected.
 """
 
-import math
-import os
 import sys
 
 import numpy as np
 
+from wrdata import MeasureError, read_rows, repeated_column, run_post
+
 FREQUENCY_HZ = 1e3
 FILE_NAME = "psrr.csv"
-
-
-class MeasureError(Exception):
-    """Raised when no valid figure can be computed."""
 
 
 # ----------------------------------------------------------------------------
@@ -35,45 +31,19 @@ class MeasureError(Exception):
 
 def read_response(path):
     """Return (frequencies, complex response) arrays read from a wrdata file."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
     frequencies = []
     responses = []
-    for number, line in enumerate(lines, start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-
-        try:
-            fields = [float(field) for field in text.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot parse '{text}'") from None
-        if not all(math.isfinite(value) for value in fields):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-
+    for number, fields in read_rows(path):
         if len(fields) == 3:
             frequency, real, imaginary = fields
         elif len(fields) == 4:
             frequency, real, repeated, imaginary = fields
-            if not math.isclose(frequency, repeated, rel_tol=1e-9):
-                raise MeasureError(
-                    f"{path}:{number}: frequency columns disagree "
-                    f"({frequency} and {repeated})")
+            repeated_column(path, number, frequency, repeated, "frequency")
         else:
             raise MeasureError(
                 f"{path}:{number}: expected 3 or 4 columns, found {len(fields)}")
-
         frequencies.append(frequency)
         responses.append(complex(real, imaginary))
-
-    if not frequencies:
-        raise MeasureError(f"{path}: no data")
     return np.array(frequencies), np.array(responses)
 
 
@@ -118,22 +88,9 @@ def psrr_at(frequencies, responses, frequency=FREQUENCY_HZ):
 # Command
 # ----------------------------------------------------------------------------
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("psrr: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
-    try:
-        frequencies, responses = read_response(os.path.join(folder, FILE_NAME))
-        figure = psrr_at(frequencies, responses)
-    except MeasureError as error:
-        print(f"psrr: {error}", file=sys.stderr)
-        return 1
-
-    print(f"psrr_db = {figure:.6g}")
-    return 0
+def measure(path):
+    return {"psrr_db": psrr_at(*read_response(path))}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("psrr", FILE_NAME, measure))
