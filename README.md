@@ -85,6 +85,8 @@ a sign-off run.
 
 ## Layout of the project
 
+The folders of the project hold the following.
+
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE leaf a file, and pufref.sp, the top level |
