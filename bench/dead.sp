@@ -15,8 +15,7 @@ xdut      vdda vddl 0 vref ibias0 ibias1 ibias2 ibias3 test sel_vbe sel_vref sel
 cref      vref  0  10p
 
 vth_src   vth_s  0  {vdd}
-xvth      vthp  vthp  vth_s  vth_s  sky130_fd_pr__pfet_g5v0d10v5  w=5  l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
-ivth      vthp  0  25n
+.include bench/vth_ref.inc
 
 * mirror and cascode gates at vdda, sink gate at 0, every other node at 0
 .ic v(xdut.vpg)={vdd} v(xdut.vpc)={vdd} v(xdut.vng)=0

@@ -24,9 +24,5 @@ cref  vref  0  10p
 * ----------------------------------------------------------------------------
 * PMOS threshold reference
 * ----------------------------------------------------------------------------
-* A lone mirror-sized device at 0.1 uA per square defines the threshold for
-* the vpg overdrive guard. It has a supply of its own, so the vdda current
-* stays the block's alone.
 vth_src   vth_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
-xvth      vthp  vthp  vth_s  vth_s  sky130_fd_pr__pfet_g5v0d10v5  w=5  l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
-ivth      vthp  0  25n
+.include bench/vth_ref.inc

@@ -32,8 +32,7 @@ rprobe  tpin  0  1g
 cprobe  tpin  0  50p
 
 vth_src   vth_s  0  pwl(0 0 10u 0 20u {vdd})
-xvth      vthp  vthp  vth_s  vth_s  sky130_fd_pr__pfet_g5v0d10v5  w=5  l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
-ivth      vthp  0  25n
+.include bench/vth_ref.inc
 
 .control
 set num_threads=1
