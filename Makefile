@@ -40,6 +40,7 @@ sim: cosim
 generated:
 	python3 bench/make_restore.py
 	python3 bench/make_tester.py
+	python3 bench/make_body_noise.py
 	python3 tests/cases/make_cases.py
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,94 @@
+* body_noise.inc  written by bench/make_body_noise.py, do not edit
+fbody0  xdut.xcore.xr1a.t1  xdut.xcore.xr1a.t2  vbody0  1
+vbody0  nbody0  0  0
+rbody0  nbody0  0  1meg
+fbody1  xdut.xcore.xr1b.t1  xdut.xcore.xr1b.t2  vbody1  1
+vbody1  nbody1  0  0
+rbody1  nbody1  0  1meg
+fbody2  xdut.xcore.xr1c.t1  xdut.xcore.xr1c.t2  vbody2  1
+vbody2  nbody2  0  0
+rbody2  nbody2  0  1meg
+fbody3  xdut.xcore.xr1d.t1  xdut.xcore.xr1d.t2  vbody3  1
+vbody3  nbody3  0  0
+rbody3  nbody3  0  1meg
+fbody4  xdut.xcore.xr1e.t1  xdut.xcore.xr1e.t2  vbody4  1
+vbody4  nbody4  0  0
+rbody4  nbody4  0  1meg
+fbody5  xdut.xcore.xr1f.t1  xdut.xcore.xr1f.t2  vbody5  1
+vbody5  nbody5  0  0
+rbody5  nbody5  0  1meg
+fbody6  xdut.xcore.xr1g.t1  xdut.xcore.xr1g.t2  vbody6  1
+vbody6  nbody6  0  0
+rbody6  nbody6  0  1meg
+fbody7  xdut.xcore.xr2a.t1  xdut.xcore.xr2a.t2  vbody7  1
+vbody7  nbody7  0  0
+rbody7  nbody7  0  1meg
+fbody8  xdut.xcore.xr2b.t1  xdut.xcore.xr2b.t2  vbody8  1
+vbody8  nbody8  0  0
+rbody8  nbody8  0  1meg
+fbody9  xdut.xcore.xr2c.t1  xdut.xcore.xr2c.t2  vbody9  1
+vbody9  nbody9  0  0
+rbody9  nbody9  0  1meg
+fbody10  xdut.xcore.xr2d.t1  xdut.xcore.xr2d.t2  vbody10  1
+vbody10  nbody10  0  0
+rbody10  nbody10  0  1meg
+fbody11  xdut.xcore.xr2e.t1  xdut.xcore.xr2e.t2  vbody11  1
+vbody11  nbody11  0  0
+rbody11  nbody11  0  1meg
+fbody12  xdut.xcore.xr2f.t1  xdut.xcore.xr2f.t2  vbody12  1
+vbody12  nbody12  0  0
+rbody12  nbody12  0  1meg
+fbody13  xdut.xcore.xr2g.t1  xdut.xcore.xr2g.t2  vbody13  1
+vbody13  nbody13  0  0
+rbody13  nbody13  0  1meg
+fbody14  xdut.xcore.xr2h.t1  xdut.xcore.xr2h.t2  vbody14  1
+vbody14  nbody14  0  0
+rbody14  nbody14  0  1meg
+fbody15  xdut.xcore.xr2i.t1  xdut.xcore.xr2i.t2  vbody15  1
+vbody15  nbody15  0  0
+rbody15  nbody15  0  1meg
+fbody16  xdut.xcore.xr2j.t1  xdut.xcore.xr2j.t2  vbody16  1
+vbody16  nbody16  0  0
+rbody16  nbody16  0  1meg
+fbody17  xdut.xcore.xr2k.t1  xdut.xcore.xr2k.t2  vbody17  1
+vbody17  nbody17  0  0
+rbody17  nbody17  0  1meg
+fbody18  xdut.xcore.xr2l.t1  xdut.xcore.xr2l.t2  vbody18  1
+vbody18  nbody18  0  0
+rbody18  nbody18  0  1meg
+fbody19  xdut.xcore.xr2m.t1  xdut.xcore.xr2m.t2  vbody19  1
+vbody19  nbody19  0  0
+rbody19  nbody19  0  1meg
+fbody20  xdut.xcore.xr2n.t1  xdut.xcore.xr2n.t2  vbody20  1
+vbody20  nbody20  0  0
+rbody20  nbody20  0  1meg
+fbody21  xdut.xcore.xr2o.t1  xdut.xcore.xr2o.t2  vbody21  1
+vbody21  nbody21  0  0
+rbody21  nbody21  0  1meg
+fbody22  xdut.xcore.xr2p.t1  xdut.xcore.xr2p.t2  vbody22  1
+vbody22  nbody22  0  0
+rbody22  nbody22  0  1meg
+fbody23  xdut.xcore.xr2q.t1  xdut.xcore.xr2q.t2  vbody23  1
+vbody23  nbody23  0  0
+rbody23  nbody23  0  1meg
+fbody24  xdut.xcore.xr2r.t1  xdut.xcore.xr2r.t2  vbody24  1
+vbody24  nbody24  0  0
+rbody24  nbody24  0  1meg
+fbody25  xdut.xcore.xr2s.t1  xdut.xcore.xr2s.t2  vbody25  1
+vbody25  nbody25  0  0
+rbody25  nbody25  0  1meg
+fbody26  xdut.xcore.xr2t.t1  xdut.xcore.xr2t.t2  vbody26  1
+vbody26  nbody26  0  0
+rbody26  nbody26  0  1meg
+fbody27  xdut.xcore.xr2u.t1  xdut.xcore.xr2u.t2  vbody27  1
+vbody27  nbody27  0  0
+rbody27  nbody27  0  1meg
+fbody28  xdut.xcore.xr2v.t1  xdut.xcore.xr2v.t2  vbody28  1
+vbody28  nbody28  0  0
+rbody28  nbody28  0  1meg
+fbody29  xdut.xcore.xr2w.t1  xdut.xcore.xr2w.t2  vbody29  1
+vbody29  nbody29  0  0
+rbody29  nbody29  0  1meg
+fbody30  xdut.xbuffer.xrz.t1  xdut.xbuffer.xrz.t2  vbody30  1
+vbody30  nbody30  0  0
+rbody30  nbody30  0  1meg
