@@ -26,6 +26,20 @@ $(COSIM_LIB): $(COSIM_SRC)
 	mv $(COSIM_DIR)/.so $@
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS   := $(ROOT)/build/layout/pufref_core.gds
+
+.PHONY: layout
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): $(ROOT)/layout/pufref_core.tcl
+	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pufref_core.tcl
+
+# ----------------------------------------------------------------------------
 # Whole circuit at typical
 # ----------------------------------------------------------------------------
 .PHONY: sim test generated

@@ -118,18 +118,4 @@ xq2g  vss   vss   e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h  vss   vss   e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3   vss   vss   vbe   sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cw1   vpg   vss   20f
-cw2   nb    vss   10f
-cw3   e1    vss   5f
-cw4   e2    vss   8f
-cw5   r1t   vss   3f
-cw6   vref_raw vss 10f
-cw7   vbe   vss   5f
-cw8   pb    vss   3f
-cw9   po    vss   3f
-cw10  pa    vss   2f
-
 .ends pufref_core
