@@ -7,14 +7,22 @@ res_xhigh_po body back the kit's tc1 and tc2, which ngspice drops when it
 turns the behavioural body into a B source.
 
 Run from the project root: python3 bench/make_restore.py
+With --extracted NETLIST, the subcircuits of that netlist (the drawn core as
+signoff extracts it) replace their schematics, and restore_core.inc is
+written for bench/core.sp as well.
 """
 
+import argparse
 import pathlib
 import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
+# The fixed-width resistors that Magic extracts are the kit's wrappers of
+# the generic model, one instance x0 deeper.
+BODY_GENERIC = "brbody"
+FIXED_WIDTH = re.compile(r"^sky130_fd_pr__res_xhigh_po_\d+p\d+$")
 
 # instance roots of each list: (instance path, subcircuit)
 LISTS = {
@@ -22,20 +30,28 @@ LISTS = {
     "restore_loop.inc": [("xdut.xcore", "pufref_core"), ("xdut.xcbias", "pufref_cbias"),
                          ("xdut.xstartup", "pufref_startup"), ("xdut.xbuffer", "pufref_buffer")],
 }
+# written only from an extracted core
+LISTS_EXTRACTED = {
+    "restore_core.inc": [("xcore", "pufref_core")],
+}
 
 
-def read_subcircuits(folder):
+def join_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def read_subcircuits(paths):
     """Map each subcircuit name to its (instance, master) pairs."""
     subcircuits = {}
-    for path in sorted(folder.glob("*.sp")):
+    for path in paths:
         current = None
-        lines = []
-        for raw in path.read_text().splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-        for line in lines:
+        for line in join_lines(path.read_text()):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
@@ -53,7 +69,10 @@ def read_subcircuits(folder):
 
 def resistor_paths(subcircuits, path, master):
     if master == RESISTOR:
-        yield path
+        yield f"{path}.{BODY_GENERIC}"
+        return
+    if FIXED_WIDTH.match(master):
+        yield f"{path}.x0.{BODY_GENERIC}"
         return
     if master not in subcircuits:
         return
@@ -62,8 +81,20 @@ def resistor_paths(subcircuits, path, master):
 
 
 def main():
-    subcircuits = read_subcircuits(ROOT / "circuit")
-    for name, roots in LISTS.items():
+    parser = argparse.ArgumentParser(description="Write the res_xhigh_po TC restore lists.")
+    parser.add_argument("--extracted", type=pathlib.Path, action="append", default=[],
+                        help="extracted netlist whose subcircuits replace their schematics")
+    args = parser.parse_args()
+
+    subcircuits = read_subcircuits(sorted((ROOT / "circuit").glob("*.sp")))
+    lists = dict(LISTS)
+    if args.extracted:
+        for path in args.extracted:
+            if not path.is_file():
+                sys.exit(f"make_restore: extracted netlist {path} not found")
+        subcircuits.update(read_subcircuits(args.extracted))
+        lists.update(LISTS_EXTRACTED)
+    for name, roots in lists.items():
         paths = []
         for path, master in roots:
             if master not in subcircuits:
@@ -71,11 +102,13 @@ def main():
             paths.extend(resistor_paths(subcircuits, path, master))
         if not paths:
             sys.exit(f"make_restore: no {RESISTOR} under the roots of {name}")
+        source = ", ".join(str(p) for p in args.extracted) or "circuit/"
         out = [f"* {name}  written by bench/make_restore.py, do not edit",
+               f"* from {source}",
                "* tc1 comes from the corner parameter xhigh_tc1 through .csparam"]
         for path in paths:
-            out.append(f"alter @b.{path}.brbody[tc1] = xhigh_tc1")
-            out.append(f"alter @b.{path}.brbody[tc2] = 2.7e-6")
+            out.append(f"alter @b.{path}[tc1] = xhigh_tc1")
+            out.append(f"alter @b.{path}[tc2] = 2.7e-6")
         (ROOT / "bench" / name).write_text("\n".join(out) + "\n")
         print(f"make_restore: {name}, {len(paths)} resistors")
 
