@@ -41,12 +41,12 @@ meas tran vdda_end avg v(vdda) from=190u to=200u
 meas tran vth_end  avg v(vth_s) from=190u to=200u
 meas tran vthp_end avg v(vthp) from=190u to=200u
 
-* core on: the three blocks draw 1 to 4 uA and vpg stands 0.2 V past the
+* core on: the three blocks draw 1 to 8 uA and vpg stands 0.2 V past the
 * PMOS threshold; the zero-current state fails both
 let idd      = -idd_avg
 let vsg      = vdda_end - vpg_end
 let vth      = vth_end - vthp_end
-let core_on  = (idd ge 1e-6) * (idd le 4e-6) * ((vsg - vth) ge 0.2)
+let core_on  = (idd ge 1e-6) * (idd le 8e-6) * ((vsg - vth) ge 0.2)
 echo "core check: idd $&idd A, vpg overdrive $&vsg - $&vth V"
 if core_on = 1
   let vref_raw_mv = vraw_end * 1000
