@@ -32,12 +32,19 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS   := $(ROOT)/build/layout/pufref_core.gds
 
-.PHONY: layout
+.PHONY: layout core-restore
 
 layout: $(CORE_GDS)
 
 $(CORE_GDS): $(ROOT)/layout/pufref_core.tcl
 	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pufref_core.tcl
+
+# The core bench restores the bodies by their extracted names, which follow
+# the drawing: remake the list whenever the layout changes.
+core-restore: layout
+	cd $(ROOT) && signoff extract signoff/pufref_core.toml
+	cd $(ROOT) && python3 bench/make_restore.py --extracted build/extracted/pufref_core.spice \
+		--lists restore_core.inc
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical

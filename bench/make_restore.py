@@ -9,7 +9,7 @@ turns the behavioural body into a B source.
 Run from the project root: python3 bench/make_restore.py
 With --extracted NETLIST, the subcircuits of that netlist (the drawn core as
 signoff extracts it) replace their schematics, and restore_core.inc is
-written for bench/core.sp as well.
+written for bench/core.sp as well. --lists names the lists to write.
 """
 
 import argparse
@@ -84,6 +84,7 @@ def main():
     parser = argparse.ArgumentParser(description="Write the res_xhigh_po TC restore lists.")
     parser.add_argument("--extracted", type=pathlib.Path, action="append", default=[],
                         help="extracted netlist whose subcircuits replace their schematics")
+    parser.add_argument("--lists", nargs="+", help="write only these lists")
     args = parser.parse_args()
 
     subcircuits = read_subcircuits(sorted((ROOT / "circuit").glob("*.sp")))
@@ -94,6 +95,11 @@ def main():
                 sys.exit(f"make_restore: extracted netlist {path} not found")
         subcircuits.update(read_subcircuits(args.extracted))
         lists.update(LISTS_EXTRACTED)
+    if args.lists:
+        unknown = set(args.lists) - set(lists)
+        if unknown:
+            sys.exit(f"make_restore: no list {', '.join(sorted(unknown))} from these views")
+        lists = {name: lists[name] for name in args.lists}
     for name, roots in lists.items():
         paths = []
         for path, master in roots:

@@ -1,73 +1,65 @@
 * restore_loop.inc  written by bench/make_restore.py, do not edit
-* from build/extracted/pufref_core.spice
+* from circuit/
 * tc1 comes from the corner parameter xhigh_tc1 through .csparam
-alter @b.xdut.xcore.x1.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x1.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x3.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x3.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x5.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x5.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x7.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x7.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x10.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x10.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x11.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x11.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x19.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x19.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x25.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x25.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x28.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x28.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x29.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x29.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x32.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x32.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x37.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x37.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x43.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x43.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x46.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x46.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x47.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x47.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x51.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x51.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x52.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x52.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x55.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x55.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x57.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x57.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x59.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x59.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x61.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x61.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x65.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x65.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x66.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x66.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x83.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x83.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x86.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x86.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x88.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x88.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x91.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x91.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x97.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x97.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x98.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x98.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x99.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x99.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x103.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x103.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x105.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x105.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x106.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x106.x0.brbody[tc2] = 2.7e-6
-alter @b.xdut.xcore.x110.x0.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xcore.x110.x0.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1a.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1a.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1b.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1b.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1c.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1c.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1d.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1d.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1e.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1e.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1f.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1f.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr1g.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr1g.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2a.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2a.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2b.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2b.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2c.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2c.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2d.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2d.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2e.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2e.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2f.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2f.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2g.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2g.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2h.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2h.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2i.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2i.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2j.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2j.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2k.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2k.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2l.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2l.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2m.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2m.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2n.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2n.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2o.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2o.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2p.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2p.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2q.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2q.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2r.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2r.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2s.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2s.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2t.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2t.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2u.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2u.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2v.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2v.brbody[tc2] = 2.7e-6
+alter @b.xdut.xcore.xr2w.brbody[tc1] = xhigh_tc1
+alter @b.xdut.xcore.xr2w.brbody[tc2] = 2.7e-6
 alter @b.xdut.xbuffer.xrz.brbody[tc1] = xhigh_tc1
 alter @b.xdut.xbuffer.xrz.brbody[tc2] = 2.7e-6
