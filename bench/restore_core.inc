@@ -3,69 +3,69 @@
 * tc1 comes from the corner parameter xhigh_tc1 through .csparam
 alter @b.xcore.x1.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x1.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x2.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x2.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x3.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x3.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x5.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x5.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x6.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x6.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x7.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x7.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x10.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x10.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x11.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x11.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x9.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x9.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x17.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x17.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x19.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x19.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x25.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x25.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x28.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x28.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x21.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x21.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x22.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x22.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x29.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x29.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x32.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x32.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x34.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x34.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x37.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x37.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x43.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x43.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x46.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x46.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x47.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x47.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x51.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x51.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x52.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x52.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x55.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x55.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x57.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x57.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x54.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x54.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x59.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x59.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x61.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x61.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x65.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x65.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x60.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x60.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x62.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x62.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x63.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x63.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x66.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x66.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x71.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x71.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x75.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x75.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x79.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x79.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x80.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x80.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x82.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x82.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x83.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x83.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x86.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x86.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x88.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x88.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x91.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x91.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x93.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x93.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x97.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x97.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x98.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x98.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x99.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x99.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x103.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x103.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x100.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x100.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x101.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x101.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x102.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x102.x0.brbody[tc2] = 2.7e-6
 alter @b.xcore.x105.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x105.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x106.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x106.x0.brbody[tc2] = 2.7e-6
-alter @b.xcore.x110.x0.brbody[tc1] = xhigh_tc1
-alter @b.xcore.x110.x0.brbody[tc2] = 2.7e-6
+alter @b.xcore.x109.x0.brbody[tc1] = xhigh_tc1
+alter @b.xcore.x109.x0.brbody[tc2] = 2.7e-6

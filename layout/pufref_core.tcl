@@ -65,12 +65,14 @@ proc tap_ring {kind x1 y1 x2 y2} {
             sky130::guard_ring_draw psc psd
         }
         mvpsub {
-            # drawn twice 0.12 apart: a single 0.17 tap leaves a thick-oxide
-            # bar under the 0.6 um minimum width outside an n-well
-            foreach d {-0.06 0.06} {
-                rect [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
-                sky130::guard_ring_draw mvpsc mvpsd
-            }
+            rect $x1 $y1 $x2 $y2
+            sky130::guard_ring_draw mvpsc mvpsd
+            # widened to 0.29: a 0.17 tap leaves a thick-oxide bar under
+            # the 0.6 um minimum width outside an n-well
+            paint_rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
+            paint_rect mvpsd [expr {$x2 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+            paint_rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
+            paint_rect mvpsd [expr {$x1 - 0.145}] [expr {$y2 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
         }
         mvnsub {
             rect $x1 $y1 $x2 $y2
@@ -139,10 +141,12 @@ set pnp_centre   3.35
 # ----------------------------------------------------------------------------
 # Net spine
 # ----------------------------------------------------------------------------
-# Every net between blocks has one vertical metal3 line at the left; blocks
-# reach it on metal2 tracks.
+# Every net between blocks has one vertical metal3 line at the left. The
+# mirror block and the NMOS pair reach it on metal2 tracks; the resistor and
+# bipolar arrays further right climb in metal3 to a metal2 channel under
+# the mirror block, which runs to the spine.
 
-set spine_nets {vdda vss vpg vpc vref_raw vbe nb e1 e2 r1t}
+set spine_nets {vdda vss vpg vpc vref_raw vbe nb e1 r1t}
 set i 0
 foreach net $spine_nets {
     set spine_x($net)  [expr {1.0 + 1.2 * $i}]
@@ -161,6 +165,15 @@ proc to_spine {net x y} {
 }
 
 set block_x 14.5
+
+# metal3 from (x, y), where metal2 arrives, up to the channel track of net
+proc to_channel {net x y} {
+    global channel_y channel_x
+    via2 $x $y
+    vwire m3 $x $y $channel_y($net) 0.2
+    via2 $x $channel_y($net)
+    set channel_x($net) [expr {max($channel_x($net), $x)}]
+}
 
 # ----------------------------------------------------------------------------
 # PMOS mirror and cascodes
@@ -189,7 +202,7 @@ set pm_ring_y1 [expr {$vpc_y - 1.4}]
 set c 0
 foreach role $pm_columns {
     set xc [expr {$pm_col0 + $c * $col_pitch}]
-    # devices, the middle one mirrored so the series joins alternate sides
+    # devices; the series joins alternate between the column's sides
     place $mirror_cell  $xc [lindex $row_y 0]
     place $mirror_cell  $xc [lindex $row_y 1]
     place $mirror_cell  $xc [lindex $row_y 2]
@@ -263,6 +276,15 @@ tap_ring mvnsub $pm_ring_x1 $pm_ring_y1 $pm_ring_x2 $pm_ring_y2
 via1 $pm_ring_x1 0.0
 to_spine vdda $pm_ring_x1 0.0
 
+# channel tracks under the block
+set k 0
+foreach net {r1t vref_raw vbe e1 vss} {
+    set channel_y($net) [expr {$pm_ring_y1 - 0.6 - 1.2 - 0.9 * $k}]
+    set channel_x($net) -1e9
+    incr k
+}
+set channel_bottom $channel_y(vss)
+
 # ----------------------------------------------------------------------------
 # NMOS pair, 12 : 4
 # ----------------------------------------------------------------------------
@@ -270,7 +292,7 @@ to_spine vdda $pm_ring_x1 0.0
 # diodes, B the R1-side devices, D dummies. Both rows are symmetric about the
 # block centre, so the 3 : 1 groups share one centroid.
 
-set nm_ring_y2 [expr {$pm_ring_y1 - 0.6 - 2.0}]
+set nm_ring_y2 [expr {$channel_bottom - 1.2}]
 set nm_row_y   [list [expr {$nm_ring_y2 - 1.0 - $nmos_half_h}] \
                      [expr {$nm_ring_y2 - 1.0 - 3 * $nmos_half_h - 1.2}]]
 set nm_ring_y1 [expr {[lindex $nm_row_y 1] - $nmos_half_h - 1.0}]
@@ -373,8 +395,10 @@ foreach side {top bottom} {
         if {[lindex $l 0] ne $side} continue
         set a [lindex $l 2]
         set b [lindex $l 3]
-        if {$b eq {}} {
+        if {$b eq {} && $side eq "top"} {
             lappend items [list -10 $a $l]
+        } elseif {$b eq {}} {
+            lappend items [list $a 100 $l]
         } else {
             lappend items [list [expr {min($a, $b)}] [expr {max($a, $b)}] $l]
         }
@@ -391,9 +415,32 @@ foreach side {top bottom} {
 }
 
 set res_track_pitch 0.9
-set res_y [expr {$nm_ring_y1 - 2.0 - $res_ring_y - ($n_tracks(top) + 1) * $res_track_pitch}]
-set res_x [expr {$block_x + $res_ring_x}]
+set res_y [expr {$channel_bottom - 1.2 - $res_ring_y - $n_tracks(top) * $res_track_pitch}]
+set res_x [expr {$nm_ring_x2 + 4.5 + $res_ring_x}]
 place $resistor_cell $res_x $res_y
+set ring_l [expr {$res_x - $res_ring_x}]
+set ring_r [expr {$res_x + $res_ring_x}]
+
+# climbs to the channel on the left, vertical lines to the bipolar array on
+# the right
+set exit_x [dict create r1t [expr {$ring_l - 1.0}] vref_raw [expr {$ring_l - 2.2}] \
+                vss [expr {$ring_l - 3.4}]]
+set k 0
+foreach net {vbe e2 e1 vss} {
+    set line_x($net)  [expr {$ring_r + 1.5 + 1.2 * $k}]
+    set line_lo($net) 1e9
+    set line_hi($net) -1e9
+    incr k
+}
+
+# metal2 from x to the vertical line of net at height y
+proc to_line {net x y} {
+    global line_x line_lo line_hi
+    hwire m2 $x [expr {$line_x($net) + 0.2}] $y
+    via2 $line_x($net) $y
+    set line_lo($net) [expr {min($line_lo($net), $y)}]
+    set line_hi($net) [expr {max($line_hi($net), $y)}]
+}
 
 proc unit_x {pos} {
     global res_x res_pitch
@@ -412,8 +459,12 @@ foreach side {top bottom} {
             vwire m1 $xu [expr {$res_y + $sgn * ($res_pad_top - 0.2)}] $yt 0.15
             via1 $xu $yt
         }
-        if {$b eq {}} {
-            to_spine $net [unit_x $a] $yt
+        if {$b eq {} && $side eq "top"} {
+            set xe [dict get $exit_x $net]
+            hwire m2 $xe [unit_x $a] $yt
+            to_channel $net $xe $yt
+        } elseif {$b eq {}} {
+            to_line $net [unit_x $a] $yt
         } else {
             hwire m2 [unit_x $a] [unit_x $b] $yt
         }
@@ -421,8 +472,6 @@ foreach side {top bottom} {
 }
 
 # dummies and ring on vss
-set ring_l [expr {$res_x - $res_ring_x}]
-set ring_r [expr {$res_x + $res_ring_x}]
 foreach xr [list $ring_l $ring_r] {
     paint_rect viali [expr {$xr - 0.085}] [expr {$res_y - 9.5}] [expr {$xr + 0.085}] [expr {$res_y + 9.5}]
     paint_rect m1    [expr {$xr - 0.145}] [expr {$res_y - 9.6}] [expr {$xr + 0.145}] [expr {$res_y + 9.6}]
@@ -432,8 +481,9 @@ foreach sgn {1 -1} {
     hwire m1 $ring_l [expr {[unit_x 1] + 0.295}] $yp 0.4
     hwire m1 [expr {[unit_x 32] - 0.295}] $ring_r $yp 0.4
 }
-via1 $ring_l $res_y
-to_spine vss $ring_l $res_y
+via1 $ring_l [expr {$res_y + 5.0}]
+hwire m2 [dict get $exit_x vss] $ring_l [expr {$res_y + 5.0}]
+to_channel vss [dict get $exit_x vss] [expr {$res_y + 5.0}]
 set res_bottom [expr {$res_y - $res_ring_y - ($n_tracks(bottom) + 1) * $res_track_pitch}]
 
 # ----------------------------------------------------------------------------
@@ -445,8 +495,8 @@ set res_bottom [expr {$res_y - $res_ring_y - ($n_tracks(bottom) + 1) * $res_trac
 # one short track.
 
 set pnp_pitch 7.0
-set pnp_x0    [expr {$block_x + 1.5}]
-set pnp_y0    [expr {$res_bottom - 2.0 - 1.5 - 5 * $pnp_pitch}]
+set pnp_x0    [expr {$line_x(vss) + 1.5 + 1.5}]
+set pnp_y0    [expr {$channel_bottom - 1.2 - 1.5 - 4 * $pnp_pitch - $pnp_size}]
 set pnp_role  [dict create]
 for {set r 0} {$r < 5} {incr r} {
     for {set c 0} {$c < 5} {incr c} {
@@ -499,7 +549,7 @@ for {set k 0} {$k <= 5} {incr k} {
 }
 tap_ring psub $ax1 $ay1 $ax2 $ay2
 via1 $ax1 [expr {$pnp_y0 + 2 * $pnp_pitch + $pnp_centre}]
-to_spine vss $ax1 [expr {$pnp_y0 + 2 * $pnp_pitch + $pnp_centre}]
+to_line vss $ax1 [expr {$pnp_y0 + 2 * $pnp_pitch + $pnp_centre}]
 
 # emitters: rows 1 and 3 on e2, row 2 on e2 above and e1 below, Q3 on row 0
 proc emitter {c r} {
@@ -511,26 +561,41 @@ foreach r {1 3} {
     lassign [emitter 3 $r] xe ye
     foreach c {1 2 3} { via1 [lindex [emitter $c $r] 0] $ye }
     hwire m2 $ax1 $xe $ye
-    to_spine e2 $ax1 $ye
+    to_line e2 $ax1 $ye
 }
 lassign [emitter 3 2] xe ye
 set ye2 [expr {$ye + 0.8}]
 set ye1 [expr {$ye - 0.8}]
 foreach c {1 3} { via1 [lindex [emitter $c 2] 0] $ye2 }
 hwire m2 $ax1 $xe $ye2
-to_spine e2 $ax1 $ye2
+to_line e2 $ax1 $ye2
 lassign [emitter 2 2] xq1 yq1
 via1 $xq1 $ye1
 hwire m2 $ax1 $xq1 $ye1
-to_spine e1 $ax1 $ye1
+to_line e1 $ax1 $ye1
 lassign [emitter 0 0] xq3 yq3
 via1 $xq3 $yq3
 hwire m2 $ax1 $xq3 $yq3
-to_spine vbe $ax1 $yq3
+to_line vbe $ax1 $yq3
 
 # ----------------------------------------------------------------------------
-# Spine lines and port labels
+# Vertical lines, channel, spine and port labels
 # ----------------------------------------------------------------------------
+
+foreach net {vbe e2 e1 vss} {
+    set x $line_x($net)
+    vwire m3 $x [expr {$line_lo($net) - 0.25}] [expr {$line_hi($net) + 0.25}] 0.2
+    if {[info exists channel_y($net)]} {
+        to_channel $net $x $line_hi($net)
+    }
+}
+rect [expr {$line_x(e2) - 0.2}] [expr {$line_hi(e2) - 0.2}] [expr {$line_x(e2) + 0.2}] [expr {$line_hi(e2) + 0.2}]
+label e2 c m3
+
+foreach net [array names channel_y] {
+    hwire m2 $block_x $channel_x($net) $channel_y($net)
+    to_spine $net $block_x $channel_y($net)
+}
 
 set port_index 1
 foreach net $spine_nets {
