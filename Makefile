@@ -32,7 +32,7 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS   := $(ROOT)/build/layout/pufref_core.gds
 
-.PHONY: layout core-restore
+.PHONY: layout core-restore whole-restore
 
 layout: $(CORE_GDS)
 
@@ -45,6 +45,12 @@ core-restore: layout
 	cd $(ROOT) && signoff extract signoff/pufref_core.toml
 	cd $(ROOT) && python3 bench/make_restore.py --extracted build/extracted/pufref_core.spice \
 		--lists restore_core.inc
+
+# Whole-circuit lists on the drawn core, for a configuration that gives
+# pufref_core its layout
+whole-restore: core-restore
+	cd $(ROOT) && python3 bench/make_restore.py --extracted build/extracted/pufref_core.spice \
+		--lists restore_top.inc restore_loop.inc
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical

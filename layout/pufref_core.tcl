@@ -120,7 +120,6 @@ set mir_half_h   3.0
 # cascode w=4 l=1
 set cas_col      0.645
 set cas_gate_y   2.32
-set cas_half_h   2.5
 # NMOS w=5 l=10: one finger half width, gate straps
 set nmos_col1    5.145
 set nmos_col2    10.29
@@ -484,7 +483,6 @@ foreach sgn {1 -1} {
 via1 $ring_l [expr {$res_y + 5.0}]
 hwire m2 [dict get $exit_x vss] $ring_l [expr {$res_y + 5.0}]
 to_channel vss [dict get $exit_x vss] [expr {$res_y + 5.0}]
-set res_bottom [expr {$res_y - $res_ring_y - ($n_tracks(bottom) + 1) * $res_track_pitch}]
 
 # ----------------------------------------------------------------------------
 # Bipolar array, 5 x 5
@@ -618,4 +616,5 @@ set area [box values]
 puts "pufref_core: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
  [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
 gds write $out_gds
+# a session that sets keep_open before sourcing keeps the drawing loaded
 if {![info exists ::keep_open]} { quit -noprompt }
