@@ -11,7 +11,7 @@
 * Supply
 * ----------------------------------------------------------------------------
 vdda_src  vdda_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
-rdda      vdda_s  vdda  10
+rdda      vdda_s  vdda  10    $ supply wiring, as in the whole-circuit fixture
 
 * ----------------------------------------------------------------------------
 * Core with its start-up and cascode bias
