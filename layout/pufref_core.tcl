@@ -102,8 +102,6 @@ set mirror_cell   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 
                        w 5 l 20 nf 1 guard 0]
 set cascode_cell  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
                        w 4 l 1 nf 1 guard 0]
-set pair_cell     [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-                       w 5 l 10 nf 2 guard 0]
 set single_cell   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
                        w 5 l 10 nf 1 guard 0]
 set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
@@ -120,12 +118,10 @@ set mir_half_h   3.0
 # cascode w=4 l=1
 set cas_col      0.645
 set cas_gate_y   2.32
-# NMOS w=5 l=10: one finger half width, gate straps
-set nmos_col1    5.145
-set nmos_col2    10.29
+# NMOS w=5 l=10
+set nmos_col     5.145
 set nmos_gate_y  2.775
-set nmos_half_w1 5.29
-set nmos_half_w2 10.435
+set nmos_half_w  5.29
 set nmos_half_h  2.94
 # resistor array: unit pitch, pad and ring
 set res_pitch    1.17
@@ -169,7 +165,7 @@ set block_x 14.5
 proc to_channel {net x y} {
     global channel_y channel_x
     via2 $x $y
-    vwire m3 $x $y $channel_y($net) 0.2
+    vwire m3 $x $y $channel_y($net) 0.25
     via2 $x $channel_y($net)
     set channel_x($net) [expr {max($channel_x($net), $x)}]
 }
@@ -183,7 +179,7 @@ proc to_channel {net x y} {
 
 set pm_columns {dummy pb po pa pb po pb dummy}
 set pm_out     [dict create pa vpg pb nb po vref_raw]
-set col_pitch  22.4
+set col_pitch  22.0
 set jog        10.715
 set row_y      [list 0.0 -6.6 -13.2]
 set cas_y      -20.5
@@ -287,47 +283,40 @@ set channel_bottom $channel_y(vss)
 # ----------------------------------------------------------------------------
 # NMOS pair, 12 : 4
 # ----------------------------------------------------------------------------
-# Two equal rows of D AA B AA B AA D: the two-finger AA units are the Q1-side
-# diodes, B the R1-side devices, D dummies. Both rows are symmetric about the
-# block centre, so the 3 : 1 groups share one centroid.
+# Four rows of one-finger devices, D A A B A D and its mirror image in the
+# order a b b a: A the Q1-side diodes, B the R1-side devices, D dummies. The
+# mirror in x and in y puts the 3 : 1 groups on one centroid.
 
+set nm_rows    [list {D A A B A D} {D A B A A D} {D A B A A D} {D A A B A D}]
+set nm_pitch   [expr {2 * $nmos_half_h + 1.2}]
 set nm_ring_y2 [expr {$channel_bottom - 1.2}]
-set nm_row_y   [list [expr {$nm_ring_y2 - 1.0 - $nmos_half_h}] \
-                     [expr {$nm_ring_y2 - 1.0 - 3 * $nmos_half_h - 1.2}]]
-set nm_ring_y1 [expr {[lindex $nm_row_y 1] - $nmos_half_h - 1.0}]
 set nm_ring_x1 $block_x
 set nm_gap     1.0
-set nm_units   {D AA B AA B AA D}
-
-# device centres along the row
-set x [expr {$nm_ring_x1 + 1.0}]
 set nm_x {}
-foreach u $nm_units {
-    set hw [expr {$u eq "AA" ? $nmos_half_w2 : $nmos_half_w1}]
-    lappend nm_x [expr {$x + $hw}]
-    set x [expr {$x + 2 * $hw + $nm_gap}]
+for {set k 0} {$k < 6} {incr k} {
+    lappend nm_x [expr {$nm_ring_x1 + 1.0 + $nmos_half_w + $k * (2 * $nmos_half_w + $nm_gap)}]
 }
-set nm_ring_x2 [expr {$x - $nm_gap + 1.0}]
+set nm_ring_x2 [expr {[lindex $nm_x end] + $nmos_half_w + 1.0}]
+set nm_ring_y1 [expr {$nm_ring_y2 - 2.0 - 4 * $nm_pitch + 1.2}]
 
-foreach yr $nm_row_y {
+set r 0
+foreach row $nm_rows {
+    set yr [expr {$nm_ring_y2 - 1.0 - $nmos_half_h - $r * $nm_pitch}]
     set tr [dict create nb [expr {$yr + 1.8}] vpg [expr {$yr + 0.6}] \
                 r1t [expr {$yr - 0.6}] e1 [expr {$yr - 1.8}]]
-    foreach u $nm_units xd $nm_x {
+    foreach u $row xd $nm_x {
+        place $single_cell $xd $yr
         switch $u {
             D {
-                place $single_cell $xd $yr
                 paint_rect m1 [expr {$xd - 5.3}] [expr {$yr - 2.95}] [expr {$xd + 5.3}] [expr {$yr + 2.95}]
             }
-            AA {
-                place $pair_cell $xd $yr
-                via1 [expr {$xd - $nmos_col2}] [dict get $tr e1]
-                via1 [expr {$xd + $nmos_col2}] [dict get $tr e1]
-                via1 $xd [dict get $tr nb]
+            A {
+                via1 [expr {$xd - $nmos_col}] [dict get $tr e1]
+                via1 [expr {$xd + $nmos_col}] [dict get $tr nb]
             }
             B {
-                place $single_cell $xd $yr
-                via1 [expr {$xd - $nmos_col1}] [dict get $tr vpg]
-                via1 [expr {$xd + $nmos_col1}] [dict get $tr r1t]
+                via1 [expr {$xd - $nmos_col}] [dict get $tr vpg]
+                via1 [expr {$xd + $nmos_col}] [dict get $tr r1t]
             }
         }
     }
@@ -335,18 +324,19 @@ foreach yr $nm_row_y {
     hwire m1 $nm_ring_x1 [lindex $nm_x 0] $yr 0.5
     hwire m1 [lindex $nm_x end] $nm_ring_x2 $yr 0.5
     # gate line over the top straps of the active devices, on nb
-    set gx1 [expr {[lindex $nm_x 1] - $nmos_half_w2 + 0.31}]
-    set gx2 [expr {[lindex $nm_x 5] + $nmos_half_w2 - 0.31}]
+    set gx1 [expr {[lindex $nm_x 1] - $nmos_half_w + 0.31}]
+    set gx2 [expr {[lindex $nm_x 4] + $nmos_half_w - 0.31}]
     hwire m1 $gx1 $gx2 [expr {$yr + $nmos_gate_y}] 0.115
-    set vx [expr {[lindex $nm_x 1] - 5.0}]
+    set vx [lindex $nm_x 1]
     via1 $vx [expr {$yr + $nmos_gate_y}]
     vwire m2 $vx [expr {$yr + $nmos_gate_y}] [dict get $tr nb]
     # tracks along the row to the spine
-    set tx2 [expr {[lindex $nm_x 5] + $nmos_col2}]
+    set tx2 [expr {[lindex $nm_x 4] + $nmos_col}]
     foreach net {nb vpg r1t e1} {
         hwire m2 $nm_ring_x1 $tx2 [dict get $tr $net]
         to_spine $net $nm_ring_x1 [dict get $tr $net]
     }
+    incr r
 }
 tap_ring mvpsub $nm_ring_x1 $nm_ring_y1 $nm_ring_x2 $nm_ring_y2
 via1 $nm_ring_x1 [expr {($nm_ring_y1 + $nm_ring_y2) / 2.0}]
@@ -492,9 +482,10 @@ to_channel vss [dict get $exit_x vss] [expr {$res_y + 5.0}]
 # and the same neighbours on every side, and Q3's emitter leaves the array in
 # one short track.
 
-set pnp_pitch 7.0
-set pnp_x0    [expr {$line_x(vss) + 1.5 + 1.5}]
-set pnp_y0    [expr {$channel_bottom - 1.2 - 1.5 - 4 * $pnp_pitch - $pnp_size}]
+set pnp_pitch 6.7
+set pnp_guard 1.0
+set pnp_x0    [expr {$line_x(vss) + 1.5 + $pnp_guard}]
+set pnp_y0    [expr {$channel_bottom - 1.2 - $pnp_guard - 4 * $pnp_pitch - $pnp_size}]
 set pnp_role  [dict create]
 for {set r 0} {$r < 5} {incr r} {
     for {set c 0} {$c < 5} {incr c} {
@@ -525,24 +516,24 @@ for {set r 0} {$r < 5} {incr r} {
 }
 # collector rings joined in local interconnect across the gaps and to the
 # guard ring
-set ax1 [expr {$pnp_x0 - 1.5}]
-set ay1 [expr {$pnp_y0 - 1.5}]
-set ax2 [expr {$pnp_x0 + 4 * $pnp_pitch + $pnp_size + 1.5}]
-set ay2 [expr {$pnp_y0 + 4 * $pnp_pitch + $pnp_size + 1.5}]
+set ax1 [expr {$pnp_x0 - $pnp_guard}]
+set ay1 [expr {$pnp_y0 - $pnp_guard}]
+set ax2 [expr {$pnp_x0 + 4 * $pnp_pitch + $pnp_size + $pnp_guard}]
+set ay2 [expr {$pnp_y0 + 4 * $pnp_pitch + $pnp_size + $pnp_guard}]
 for {set k 0} {$k <= 5} {incr k} {
     set bx [expr {$pnp_x0 + $k * $pnp_pitch}]
     set by [expr {$pnp_y0 + $k * $pnp_pitch}]
-    set lx1 [expr {$k == 0 ? $ax1 : $bx - 0.8}]
-    set lx2 [expr {$k == 5 ? $ax2 : $bx + 0.4}]
-    set ly1 [expr {$k == 0 ? $ay1 : $by - 0.8}]
-    set ly2 [expr {$k == 5 ? $ay2 : $by + 0.4}]
+    set lx1 [expr {$k == 0 ? $ax1 : $bx - 0.6}]
+    set lx2 [expr {$k == 5 ? $ax2 : $bx + 0.6}]
+    set ly1 [expr {$k == 0 ? $ay1 : $by - 0.6}]
+    set ly2 [expr {$k == 5 ? $ay2 : $by + 0.6}]
     paint_rect li $lx1 $ay1 $lx2 $ay2
     paint_rect li $ax1 $ly1 $ax2 $ly2
-    # tap across the gap between cells, or the two implants fall short
-    # of their 0.38 um spacing
+    # tap across the joint between cells: the two collector taps stand
+    # 0.26 um apart, under both the tap and the implant spacing
     if {$k > 0 && $k < 5} {
-        paint_rect psd [expr {$bx - 0.5}] $pnp_y0 [expr {$bx + 0.2}] [expr {$pnp_y0 + 5 * $pnp_pitch - 0.3}]
-        paint_rect psd $pnp_x0 [expr {$by - 0.5}] [expr {$pnp_x0 + 5 * $pnp_pitch - 0.3}] [expr {$by + 0.2}]
+        paint_rect psd [expr {$bx - 0.2}] [expr {$pnp_y0 + 0.13}] [expr {$bx + 0.2}] [expr {$pnp_y0 + 5 * $pnp_pitch - 0.13}]
+        paint_rect psd [expr {$pnp_x0 + 0.13}] [expr {$by - 0.2}] [expr {$pnp_x0 + 5 * $pnp_pitch - 0.13}] [expr {$by + 0.2}]
     }
 }
 tap_ring psub $ax1 $ay1 $ax2 $ay2
@@ -582,7 +573,7 @@ to_line vbe $ax1 $yq3
 
 foreach net {vbe e2 e1 vss} {
     set x $line_x($net)
-    vwire m3 $x [expr {$line_lo($net) - 0.25}] [expr {$line_hi($net) + 0.25}] 0.2
+    vwire m3 $x [expr {$line_lo($net) - 0.25}] [expr {$line_hi($net) + 0.25}] 0.25
     if {[info exists channel_y($net)]} {
         to_channel $net $x $line_hi($net)
     }
@@ -598,7 +589,7 @@ foreach net [array names channel_y] {
 set port_index 1
 foreach net $spine_nets {
     set x $spine_x($net)
-    vwire m3 $x [expr {$spine_lo($net) - 0.25}] [expr {$spine_hi($net) + 0.25}] 0.2
+    vwire m3 $x [expr {$spine_lo($net) - 0.25}] [expr {$spine_hi($net) + 0.25}] 0.25
     rect [expr {$x - 0.2}] [expr {$spine_hi($net) - 0.2}] [expr {$x + 0.2}] [expr {$spine_hi($net) + 0.2}]
     label $net c m3
     if {[lsearch -exact {vdda vss vpg vpc vref_raw vbe} $net] >= 0} {
