@@ -174,8 +174,9 @@ proc to_channel {net x y} {
 # PMOS mirror and cascodes
 # ----------------------------------------------------------------------------
 # Eight columns, each one mirror unit of three series devices over its own
-# cascode. Order pb po pa pb po pb between dummy columns: po and pb centre on
-# the row, pa sits half a column off, the least that an odd count allows.
+# cascode. Order pb po pa pb po pb between dummy columns: po centres on the
+# row, pb sits a sixth of a column off and pa half a column, the least that
+# two odd counts allow.
 
 set pm_columns {dummy pb po pa pb po pb dummy}
 set pm_out     [dict create pa vpg pb nb po vref_raw]
