@@ -1,4 +1,5 @@
 * restore_top.inc  written by bench/make_restore.py, do not edit
+* from circuit/
 * tc1 comes from the corner parameter xhigh_tc1 through .csparam
 alter @b.xdut.xcore.xr1a.brbody[tc1] = xhigh_tc1
 alter @b.xdut.xcore.xr1a.brbody[tc2] = 2.7e-6
