@@ -32,50 +32,46 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS   := $(ROOT)/build/layout/pufref_core.gds
 
-.PHONY: layout core-restore whole-restore
+.PHONY: layout lists
 
 layout: $(CORE_GDS)
 
 $(CORE_GDS): $(ROOT)/layout/pufref_core.tcl
 	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pufref_core.tcl
 
-# The core bench restores the bodies by their extracted names, which follow
-# the drawing: remake the list whenever the layout changes.
-core-restore: layout
-	cd $(ROOT) && signoff extract signoff/pufref_core.toml
-	cd $(ROOT) && python3 bench/make_restore.py --extracted build/extracted/pufref_core.spice \
-		--lists restore_core.inc
+# Every bench simulates the extracted core, whose device names follow the
+# drawing, so the restore, noise and probe lists are remade from it.
+CORE_NET   := build/extracted/pufref_core.spice
 
-# Whole-circuit lists on the drawn core, for a configuration that gives
-# pufref_core its layout
-whole-restore: core-restore
-	cd $(ROOT) && python3 bench/make_restore.py --extracted build/extracted/pufref_core.spice \
-		--lists restore_top.inc restore_loop.inc
+lists: layout
+	cd $(ROOT) && signoff extract signoff/pufref_core.toml
+	cd $(ROOT) && python3 bench/make_restore.py --extracted $(CORE_NET)
+	cd $(ROOT) && python3 bench/make_body_noise.py --extracted $(CORE_NET)
+	cd $(ROOT) && python3 bench/make_probes.py --extracted $(CORE_NET)
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical
 # ----------------------------------------------------------------------------
 .PHONY: sim test generated
 
-sim: cosim
+sim: cosim lists
 	signoff sim signoff/pufref.toml top --corner tt
 	signoff sim signoff/pufref.toml idd --corner tt
 
 # ----------------------------------------------------------------------------
 # Generated benches and test cases
 # ----------------------------------------------------------------------------
-generated:
-	python3 bench/make_restore.py
+generated: lists
 	python3 bench/make_tester.py
-	python3 bench/make_body_noise.py
 	python3 tests/cases/make_cases.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 # signoff exits non-zero on FAIL and ERROR, and its last line is the verdict.
-test: cosim
+test: cosim lists
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	signoff run signoff/pufref_core.toml
 	signoff run signoff/pufref.toml

@@ -1,5 +1,6 @@
 * body_noise_set.inc  written by bench/make_body_noise.py, do not edit
-* kit body: rs (l - 0.0592) / (w - 0.056 + 2 polycd), TC about 27 C, w of 0.69 or more
+* from build/extracted/pufref_core.spice
+* kit body: rs (l - 0.0592) / (w - 0.056 + 2 polycd), TC about 27 C
 let body_tc = 1 + xhigh_tc1 * ($temp - 27) + 2.7e-6 * ($temp - 27)^2
 let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody0 = $&body_ohm
@@ -61,5 +62,13 @@ let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody28 = $&body_ohm
 let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody29 = $&body_ohm
-let body_ohm = body_rs * 64.9408 / (0.6340 + 2 * body_polycd) * body_tc
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody30 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody31 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody32 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody33 = $&body_ohm
+let body_ohm = body_rs * 64.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody34 = $&body_ohm

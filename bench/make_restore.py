@@ -67,6 +67,17 @@ def read_subcircuits(paths):
     return subcircuits
 
 
+def load_views(extracted, tool):
+    """Subcircuits of the schematics, with those of each extracted netlist
+    in place of their schematics."""
+    subcircuits = read_subcircuits(sorted((ROOT / "circuit").glob("*.sp")))
+    for path in extracted:
+        if not path.is_file():
+            sys.exit(f"{tool}: extracted netlist {path} not found")
+        subcircuits.update(read_subcircuits([path]))
+    return subcircuits
+
+
 def resistor_paths(subcircuits, path, master):
     if master == RESISTOR:
         yield f"{path}.{BODY_GENERIC}"
@@ -87,13 +98,9 @@ def main():
     parser.add_argument("--lists", nargs="+", help="write only these lists")
     args = parser.parse_args()
 
-    subcircuits = read_subcircuits(sorted((ROOT / "circuit").glob("*.sp")))
+    subcircuits = load_views(args.extracted, "make_restore")
     lists = dict(LISTS)
     if args.extracted:
-        for path in args.extracted:
-            if not path.is_file():
-                sys.exit(f"make_restore: extracted netlist {path} not found")
-        subcircuits.update(read_subcircuits(args.extracted))
         lists.update(LISTS_EXTRACTED)
     if args.lists:
         unknown = set(args.lists) - set(lists)

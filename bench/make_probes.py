@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_probes.py  Writes the core branch current probes
+# ============================================================================
+"""Write bench/probe_save.inc and bench/probe_core.inc for the top bench.
+
+The core branch current is the sum of the drain currents of the R1-side
+NMOS, the devices of pufref_core with their gate on nb and a terminal on
+r1t. Their names follow the netlist that is simulated, so the lists are
+written from it. An extracted device may have drain and source exchanged,
+so each current is taken by its magnitude.
+
+Run from the project root: python3 bench/make_probes.py
+With --extracted NETLIST, the subcircuits of that netlist replace their
+schematics, as in bench/make_restore.py.
+"""
+
+import argparse
+import pathlib
+import sys
+
+from make_restore import join_lines
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORE = "pufref_core"
+CORE_PATH = "xdut.xcore"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def branch_devices(path):
+    """Instance names of the R1-side NMOS in the core subcircuit of a netlist."""
+    devices = []
+    inside = False
+    for line in join_lines(path.read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == CORE
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and NFET in words:
+            drain, gate, source = words[1:4]
+            if gate == "nb" and "r1t" in (drain, source):
+                devices.append(words[0].lower())
+    return devices
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the core branch current probes.")
+    parser.add_argument("--extracted", type=pathlib.Path,
+                        help="extracted netlist of the core, in place of its schematic")
+    args = parser.parse_args()
+
+    netlist = args.extracted or ROOT / "circuit" / f"{CORE}.sp"
+    if not netlist.is_file():
+        sys.exit(f"make_probes: netlist {netlist} not found")
+    devices = branch_devices(netlist)
+    if not devices:
+        sys.exit(f"make_probes: no R1-side NMOS found in {netlist}")
+
+    currents = [f"@m.{CORE_PATH}.{device}.m{NFET}[id]" for device in devices]
+    header = f"written by bench/make_probes.py from {netlist.name}, do not edit"
+    save = [f"* probe_save.inc  {header}"] + [f"save {current}" for current in currents]
+    total = [f"* probe_core.inc  {header}",
+             "let icore_all = " + " + ".join(f"abs({current})" for current in currents)]
+    (ROOT / "bench" / "probe_save.inc").write_text("\n".join(save) + "\n")
+    (ROOT / "bench" / "probe_core.inc").write_text("\n".join(total) + "\n")
+    print(f"make_probes: {len(devices)} devices from {netlist}")
+
+
+if __name__ == "__main__":
+    main()
