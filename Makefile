@@ -51,3 +51,20 @@ test: cosim
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/pufref.toml
+
+# ----------------------------------------------------------------------------
+# Far mismatch seeds, outside CI
+# ----------------------------------------------------------------------------
+# 300 fixed seeds of the mismatch bench at tt on two cores. signoff prints
+# the sigma; the sample list names every voided sample and why, and fails
+# the target if there is one.
+MISMATCH_OUT := build/mismatch-300
+.PHONY: mismatch-300
+
+mismatch-300:
+	@mkdir -p build
+	signoff sim signoff/pufref.toml mismatch --corner tt --samples 300 -j 2 \
+	    --out $(MISMATCH_OUT) > $(MISMATCH_OUT).log 2>&1; status=$$?; \
+	cat $(MISMATCH_OUT).log; \
+	python3 measure/samples.py $(MISMATCH_OUT)/spec/mismatch vref_mv || status=1; \
+	exit $$status

@@ -25,7 +25,8 @@ vsweep  sweep   0  pwl(0 1.5 {t_hold} 1.5 {t_hold + 20u} 0.5 {t_hold + 220u} 2.5
 set num_threads=1
 .include bench/restore_top.inc
 
-tran 0.5u 420u 0 1u
+tran 0.5u 420u 0 1u uic
+wrnodev settled_tran.ic
 meas tran idd_avg avg i(vdda_src) from=190u to=200u
 meas tran vref_hold avg v(vref) from=190u to=200u
 let hold = length(time) - 1

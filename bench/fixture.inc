@@ -10,9 +10,12 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-vdda_src  vdda_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})  ac 1
+* The sources carry no dc value, so an operating point ahead of a transient
+* is taken at the ramp's 0 V start and not at full supply. Benches still
+* start their transients with uic.
+vdda_src  vdda_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})  ac 1
 rdda      vdda_s  vdda  10
-vddl_src  vddl_s  0  dc {vddl}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vddl})
+vddl_src  vddl_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vddl})
 rddl      vddl_s  vddl  10
 
 * ----------------------------------------------------------------------------
@@ -24,5 +27,5 @@ cref  vref  0  10p
 * ----------------------------------------------------------------------------
 * PMOS threshold reference
 * ----------------------------------------------------------------------------
-vth_src   vth_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
+vth_src   vth_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
 .include bench/vth_ref.inc

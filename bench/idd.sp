@@ -9,7 +9,8 @@
 set num_threads=1
 .include bench/restore_top.inc
 
-tran 0.5u 300u
+tran 0.5u 300u uic
+wrnodev settled_tran.ic
 meas tran idd_avg avg i(vdda_src) from=250u to=300u
 meas tran vref_end avg v(vref) from=290u to=300u
 let check_vref = vref_end

@@ -9,7 +9,8 @@
 set num_threads=1
 .include bench/restore_top.inc
 
-tran 0.5u 200u 0 2u
+tran 0.5u 200u 0 2u uic
+wrnodev settled_tran.ic
 meas tran vref_end avg v(vref) from=190u to=200u
 meas tran idd_avg avg i(vdda_src) from=190u to=200u
 let check_vref = vref_end

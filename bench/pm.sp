@@ -18,7 +18,7 @@ xbuffer   vdda vss vpg vpc vref_raw inn vref    pufref_buffer
 .param t_ramp0 = 10u
 .param t_ramp  = 10u
 
-vdda_src  vdda_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
+vdda_src  vdda_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
 rdda      vdda_s  vdda  10
 xdut      vdda  0  vref  inn  pufref_loop
 cref      vref  0  10p
@@ -27,29 +27,42 @@ cref      vref  0  10p
 vprobe    inn   vref  dc 0  ac 1
 iprobe    0     vref  dc 0  ac 0
 
-vth_src   vth_s  0  dc {vdd}  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
+vth_src   vth_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
 .include bench/vth_ref.inc
 
 .control
 set num_threads=1
 .include bench/restore_loop.inc
 
-* settled state from the supply ramp
-tran 0.5u 200u 0 2u
+* ----------------------------------------------------------------------------
+* Settled state from the supply ramp
+* ----------------------------------------------------------------------------
+tran 0.5u 200u 0 2u uic
 meas tran vref_end avg v(vref) from=190u to=200u
+meas tran idd_avg avg i(vdda_src) from=190u to=200u
+let check_vref  = vref_end
+let check_idd   = -idd_avg
+let check_index = length(time) - 1
+.include bench/core_check.inc
+wrnodev settled_tran.ic
 set vref_settled = "$&vref_end"
 
-op
-let check_vref  = v(vref)
-let check_idd   = -i(vdda_src)
-let check_index = -1
-.include bench/core_check.inc
+* ----------------------------------------------------------------------------
+* Operating point for the AC runs, by a transient from zero
+* ----------------------------------------------------------------------------
+let vdda_flat = v(vdda_s)[check_index]
+alter @vdda_src[pwl] = [ 0 $&vdda_flat 1 $&vdda_flat ]
+alter @vth_src[pwl]  = [ 0 $&vdda_flat 1 $&vdda_flat ]
+.include bench/op_settled.inc
 let op_shift = abs(v(vref) - $vref_settled)
 if op_shift gt 1m
   echo "operating point differs from the settled transient by $&op_shift V"
   unset core_good
 end
 
+* ----------------------------------------------------------------------------
+* Loop gain
+* ----------------------------------------------------------------------------
 * voltage injection
 ac dec 40 10 10meg
 let vout_v   = v(vref)

@@ -47,7 +47,7 @@ define last_outside(vector, t, final) vecmax(t * (abs(vector - final) gt (0.01 *
 
 * vddl absent for 1 ms while vdda is up
 alter @vddl_src[pwl] = [ 0 0 10u 0 20u $&vddl 300u $&vddl 301u 0 1.3m 0 1.301m $&vddl ]
-tran 0.5u 1.6m 0 2u
+tran 0.5u 1.6m 0 2u uic
 let gate_from       = 500u
 .include bench/seq_gates.inc
 let vref_final      = tail_mean(v(vref), time, 1.55m)
@@ -59,7 +59,7 @@ set absent_vref_mv  = "$&absent_vref_mv"
 
 * vddl 1 ms late
 alter @vddl_src[pwl] = [ 0 0 1.01m 0 1.02m $&vddl ]
-tran 0.5u 1.3m 0 2u
+tran 0.5u 1.3m 0 2u uic
 let gate_from       = 0
 .include bench/seq_gates.inc
 let vref_final      = tail_mean(v(vref), time, 1.25m)
@@ -72,7 +72,7 @@ set late_startup_us = "$&late_startup_us"
 * vddl lost in VREF_RAW mode
 alter @vddl_src[pwl] = [ 0 0 10u 0 20u $&vddl 500u $&vddl 501u 0 ]
 alter @vsel_src[pwl] = [ 0 0 10u 0 20u $&vddl ]
-tran 0.5u 1.1m 0 2u
+tran 0.5u 1.1m 0 2u uic
 let gate_from       = 1m
 .include bench/seq_gates.inc
 let lost_gate_v     = gate_drive
@@ -84,7 +84,7 @@ alter @vddl_src[pwl] = [ 0 0 10u 0 20u $&vddl ]
 * 10 ms vdda ramp
 alter @vdda_src[pwl] = [ 0 0 10u 0 10.01m $&vdd ]
 alter @vth_src[pwl]  = [ 0 0 10u 0 10.01m $&vdd ]
-tran 2u 10.3m 0 5u
+tran 2u 10.3m 0 5u uic
 let vref_final      = tail_mean(v(vref), time, 10.25m)
 let slow_ramp_ms    = (last_outside(v(vref), time, vref_final) - 10u) * 1e3
 .include bench/seq_check.inc
@@ -93,7 +93,7 @@ set slow_ramp_ms    = "$&slow_ramp_ms"
 * brown-out to 1.0 V
 alter @vdda_src[pwl] = [ 0 0 10u 0 20u $&vdd 300u $&vdd 310u 1.0 410u 1.0 420u $&vdd ]
 alter @vth_src[pwl]  = [ 0 0 10u 0 20u $&vdd ]
-tran 0.5u 700u 0 1u
+tran 0.5u 700u 0 1u uic
 let vref_final      = tail_mean(v(vref), time, 650u)
 let brownout_us     = (last_outside(v(vref), time, vref_final) - 410u) * 1e6
 .include bench/seq_check.inc

@@ -9,7 +9,8 @@
 set num_threads=1
 .include bench/restore_top.inc
 
-tran 0.1u 210u 0 0.2u
+tran 0.1u 210u 0 0.2u uic
+wrnodev settled_tran.ic
 meas tran vref_final avg v(vref) from=200u to=210u
 meas tran idd_avg avg i(vdda_src) from=200u to=210u
 meas tran vref_peak max v(vref)

@@ -71,6 +71,7 @@ save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src) i(vid0) i(vid1)
 
 let t_stop = t_settle + 6 * t_step
 tran 0.5u $&t_stop 0 1u uic
+wrnodev settled_tran.ic
 
 * ----------------------------------------------------------------------------
 * Settled points, 3.0 to 3.6 V
