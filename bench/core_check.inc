@@ -11,12 +11,33 @@ else
   let check_vsg  = v(vdda)[check_index] - v(xdut.vpg)[check_index]
   let check_vth  = v(vth_s)[check_index] - v(vthp)[check_index]
 end
+
+* ----------------------------------------------------------------------------
+* Expected vdda current at this corner and temperature
+* ----------------------------------------------------------------------------
+* The block's vdda current is PTAT copies of VT ln 24 / R1, 4.0 uA at tt and
+* 27 C (idd bench). It scales with absolute temperature, and inversely with
+* R1's sheet resistance, taken from the corner's xhigh_tc1 by the kit's rule
+* tc1 = -1.47e-3 - 5e-7 rs, and with the restored body TC about 27 C. The
+* window is a factor of 3 each way, so a healthy core sits in its geometric
+* middle, and a dead core (tens of nA) or one running at several times its
+* current is refused. $temp follows each temperature that a bench sets.
+let check_sheet    = -(xhigh_tc1 + 1.47e-3) / 5e-7
+let check_delta    = $temp - 27
+let check_body     = check_sheet / 2000 * (1 + xhigh_tc1 * check_delta + 2.7e-6 * check_delta * check_delta)
+let check_expected = 4.0e-6 * ($temp + 273.15) / 300.15 / check_body
+let check_idd_low  = check_expected / 3
+let check_idd_high = check_expected * 3
+
+* ----------------------------------------------------------------------------
+* Guard
+* ----------------------------------------------------------------------------
 unset core_good
 let core_vref_ok = (check_vref ge 1.15) * (check_vref le 1.25)
-let core_idd_ok  = (check_idd ge 2e-6) * (check_idd le 8e-6)
+let core_idd_ok  = (check_idd ge check_idd_low) * (check_idd le check_idd_high)
 let core_vpg_ok  = (check_vsg - check_vth) ge 0.2
 let core_on      = core_vref_ok * core_idd_ok * core_vpg_ok
-echo "core check: vref $&check_vref V, idd $&check_idd A, vpg overdrive $&check_vsg - $&check_vth V"
+echo "core check at $temp C: vref $&check_vref V, idd $&check_idd A in $&check_idd_low to $&check_idd_high A, vpg overdrive $&check_vsg - $&check_vth V"
 if core_on = 1
   set core_good
 else
