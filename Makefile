@@ -68,3 +68,17 @@ mismatch-300:
 	cat $(MISMATCH_OUT).log; \
 	python3 measure/samples.py $(MISMATCH_OUT)/spec/mismatch vref_mv || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# The shortest bench of each block at the crossings of bench/crossings.toml:
+# startup for the core and start-up, compliance for the cascode bias and
+# sinks, pm and psrr for the buffer, idd for the whole circuit.
+CROSSINGS_OUT := build/crossings
+.PHONY: crossings
+
+crossings:
+	@mkdir -p build
+	signoff sim bench/crossings.toml startup compliance pm psrr idd -j 2 \
+	    --out $(CROSSINGS_OUT) 2>&1 | tee $(CROSSINGS_OUT).log
