@@ -75,3 +75,34 @@ test: cosim lists
 	@cat signoff/pending
 	signoff run signoff/pufref_core.toml
 	signoff run signoff/pufref.toml
+
+# ----------------------------------------------------------------------------
+# Far mismatch seeds, outside CI
+# ----------------------------------------------------------------------------
+# 300 fixed seeds of the mismatch bench at tt on two cores. signoff prints
+# the sigma; the sample list names every voided sample and why, and fails
+# the target if there is one.
+MISMATCH_OUT := build/mismatch-300
+.PHONY: mismatch-300
+
+mismatch-300:
+	@mkdir -p build
+	signoff sim signoff/pufref.toml mismatch --corner tt --samples 300 -j 2 \
+	    --out $(MISMATCH_OUT) > $(MISMATCH_OUT).log 2>&1; status=$$?; \
+	cat $(MISMATCH_OUT).log; \
+	python3 measure/samples.py $(MISMATCH_OUT)/spec/mismatch vref_mv || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# The shortest bench of each block at the crossings of bench/crossings.toml:
+# startup for the core and start-up, compliance for the cascode bias and
+# sinks, pm and psrr for the buffer, idd for the whole circuit.
+CROSSINGS_OUT := build/crossings
+.PHONY: crossings
+
+crossings:
+	@mkdir -p build
+	signoff sim bench/crossings.toml startup compliance pm psrr idd -j 2 \
+	    --out $(CROSSINGS_OUT) 2>&1 | tee $(CROSSINGS_OUT).log
