@@ -36,23 +36,17 @@ save v(vdda) v(vpg) v(vpc) v(vref_raw) v(vbe) v(vth_s) v(vthp) i(vdda_src)
 tran 0.1u 200u 0 0.5u uic
 meas tran vraw_end avg v(vref_raw) from=190u to=200u
 meas tran idd_avg  avg i(vdda_src) from=190u to=200u
-meas tran vpg_end  avg v(vpg) from=190u to=200u
-meas tran vdda_end avg v(vdda) from=190u to=200u
-meas tran vth_end  avg v(vth_s) from=190u to=200u
-meas tran vthp_end avg v(vthp) from=190u to=200u
 
-* core on: the three blocks draw 1 to 8 uA and vpg stands 0.2 V past the
-* PMOS threshold; the zero-current state fails both
-let idd      = -idd_avg
-let vsg      = vdda_end - vpg_end
-let vth      = vth_end - vthp_end
-let core_on  = (idd ge 1e-6) * (idd le 8e-6) * ((vsg - vth) ge 0.2)
-echo "core check: idd $&idd A, vpg overdrive $&vsg - $&vth V"
+* core on: the window is derived from the three blocks' own 2.36 uA at tt
+let check_vref  = vraw_end
+let check_idd   = -idd_avg
+let check_index = length(time) - 1
+set check_nominal = 2.36e-6
+set check_vpg = vpg
+.include bench/core_check.inc
 if core_on = 1
   let vref_raw_mv = vraw_end * 1000
   echo "vref_raw_mv = $&vref_raw_mv"
-else
-  echo "core check failed: the core is not on, no figure is printed"
 end
 .endc
 .end

@@ -2,13 +2,18 @@
 * core_check.inc  Core-on guard before any figure is printed
 * ============================================================================
 * The bench sets check_vref (V), check_idd (A) and check_index, the point of
-* the current plot to judge, or -1 for an operating point. A core left in its
-* zero-current state fails here and prints no figure.
+* the current plot to judge, or -1 for an operating point. A bench whose
+* core is not xdut names its gate node first (set check_vpg = vpg). A core
+* left in its zero-current state fails here and prints no figure.
+set check_gate = xdut.vpg
+if $?check_vpg
+  set check_gate = $check_vpg
+end
 if check_index < 0
-  let check_vsg  = v(vdda) - v(xdut.vpg)
+  let check_vsg  = v(vdda) - v($check_gate)
   let check_vth  = v(vth_s) - v(vthp)
 else
-  let check_vsg  = v(vdda)[check_index] - v(xdut.vpg)[check_index]
+  let check_vsg  = v(vdda)[check_index] - v($check_gate)[check_index]
   let check_vth  = v(vth_s)[check_index] - v(vthp)[check_index]
 end
 
@@ -16,7 +21,8 @@ end
 * Expected vdda current at this corner and temperature
 * ----------------------------------------------------------------------------
 * The block's vdda current is PTAT copies of VT ln 24 / R1, 4.0 uA at tt and
-* 27 C (idd bench). It scales with absolute temperature, and inversely with
+* 27 C (idd bench). A bench of part of the circuit sets its own tt figure
+* first, for example set check_nominal = 2.36e-6. It scales with absolute temperature, and inversely with
 * R1's sheet resistance, taken from the corner's xhigh_tc1 by the kit's rule
 * tc1 = -1.47e-3 - 5e-7 rs, and with the restored body TC about 27 C. The
 * window is a factor of 3 each way, so a healthy core sits in its geometric
@@ -25,7 +31,12 @@ end
 let check_sheet    = -(xhigh_tc1 + 1.47e-3) / 5e-7
 let check_delta    = $temp - 27
 let check_body     = check_sheet / 2000 * (1 + xhigh_tc1 * check_delta + 2.7e-6 * check_delta * check_delta)
-let check_expected = 4.0e-6 * ($temp + 273.15) / 300.15 / check_body
+if $?check_nominal
+  let check_tt = $check_nominal
+else
+  let check_tt = 4.0e-6
+end
+let check_expected = check_tt * ($temp + 273.15) / 300.15 / check_body
 let check_idd_low  = check_expected / 3
 let check_idd_high = check_expected * 3
 
