@@ -20,9 +20,10 @@ EXTRA_EDGES = 3
 GAP_EDGES   = 2
 TRIM        = 0
 
-MODE_VBE  = 1
-MODE_VREF = 2
-MODE_IREF = 3
+MODE_NORMAL = 0
+MODE_VBE    = 1
+MODE_VREF   = 2
+MODE_IREF   = 3
 
 # ----------------------------------------------------------------------------
 # Tester timing, integer nanoseconds
@@ -35,9 +36,10 @@ RESET_RELEASE = 60_000
 READ_NORMAL   = 380_000
 FRAME1_START  = 400_000
 
-DWELL_VBE  = 200_000
-DWELL_VREF = 1_000_000
-DWELL_IREF = 100_000
+DWELL_VBE    = 200_000
+DWELL_VREF   = 1_000_000
+DWELL_IREF   = 100_000
+DWELL_NORMAL = 200_000
 
 FRAME_AFTER_READ = 20_000
 SELECT_DROP      = 1_000
@@ -59,43 +61,46 @@ def rising_edge(frame_start, bit):
     return frame_start + bit * SCK_PERIOD + (SCK_PERIOD - SCK_HIGH)
 
 
+def mode_change(times, frames, name, start, mode, dwell):
+    """One frame from start: its decoding edge, select edge and reading."""
+    times[f"t_frame_{name}"]  = start
+    times[f"t_decode_{name}"] = rising_edge(start, FRAME_BITS - 1)
+    times[f"t_sel_{name}"]    = times[f"t_decode_{name}"] + GAP_EDGES * SCK_PERIOD
+    times[f"t_read_{name}"]   = times[f"t_sel_{name}"] + dwell
+    frames.append((start, mode))
+    return times[f"t_read_{name}"] + FRAME_AFTER_READ
+
+
 def schedule():
-    """Event times of the top bench and the frames that set the modes."""
+    """Event times of the top bench and the frames that set the modes.
+
+    Each test mode is entered from normal mode and left back to it, with a
+    reading after every change, so each edge has a settled reading before it.
+    """
     times = {}
     frames = []
 
-    times["t_rst1"]    = RESET_RELEASE
-    times["t_read0"]   = READ_NORMAL
+    times["t_rst1"]  = RESET_RELEASE
+    times["t_read0"] = READ_NORMAL
 
-    # VBE
-    times["t_frame1"]  = FRAME1_START
-    times["t_decode1"] = rising_edge(FRAME1_START, FRAME_BITS - 1)
-    times["t_sel1"]    = times["t_decode1"] + GAP_EDGES * SCK_PERIOD
-    times["t_read1"]   = times["t_sel1"] + DWELL_VBE
-    frames.append((times["t_frame1"], MODE_VBE))
+    # VBE, then normal
+    start = mode_change(times, frames, "vbe", FRAME1_START, MODE_VBE, DWELL_VBE)
+    start = mode_change(times, frames, "normal1", start, MODE_NORMAL, DWELL_NORMAL)
 
-    # VREF_RAW with the pin pre-driven to 1.2 V
-    times["t_frame2"]  = times["t_read1"] + FRAME_AFTER_READ
-    times["t_decode2"] = rising_edge(times["t_frame2"], FRAME_BITS - 1)
-    times["t_sel2"]    = times["t_decode2"] + GAP_EDGES * SCK_PERIOD
-    times["t_read2"]   = times["t_sel2"] + DWELL_VREF
-    times["t_pre0"]    = times["t_decode2"] + SELECT_DROP
-    times["t_pre1"]    = times["t_sel2"] + PREDRIVE_HOLD
-    frames.append((times["t_frame2"], MODE_VREF))
+    # VREF_RAW with the pin pre-driven to 1.2 V, then normal
+    start = mode_change(times, frames, "vref", start, MODE_VREF, DWELL_VREF)
+    times["t_pre0"] = times["t_decode_vref"] + SELECT_DROP
+    times["t_pre1"] = times["t_sel_vref"] + PREDRIVE_HOLD
+    start = mode_change(times, frames, "normal2", start, MODE_NORMAL, DWELL_NORMAL)
 
-    # replica current with the pin forced to 1.0 V
-    times["t_frame3"]  = times["t_read2"] + FRAME_AFTER_READ
-    times["t_decode3"] = rising_edge(times["t_frame3"], FRAME_BITS - 1)
-    times["t_sel3"]    = times["t_decode3"] + GAP_EDGES * SCK_PERIOD
-    times["t_read3"]   = times["t_sel3"] + DWELL_IREF
-    times["t_force0"]  = times["t_decode3"] + SELECT_DROP
-    times["t_force1"]  = times["t_read3"] + FORCE_HOLD
-    frames.append((times["t_frame3"], MODE_IREF))
-
-    # reset back to normal mode
-    times["t_rst0"]    = times["t_read3"] + RESET_AFTER_READ
-    times["t_read4"]   = times["t_read3"] + READ_AFTER_RESET
-    times["t_stop"]    = times["t_read4"] + STOP_AFTER_READ
+    # replica current with the pin forced to 1.0 V until the reset has
+    # opened the gate, so the reset edge sees the pin where it was read
+    mode_change(times, frames, "iref", start, MODE_IREF, DWELL_IREF)
+    times["t_force0"]     = times["t_decode_iref"] + SELECT_DROP
+    times["t_rst0"]       = times["t_read_iref"] + RESET_AFTER_READ
+    times["t_force1"]     = times["t_rst0"] + FORCE_HOLD
+    times["t_read_reset"] = times["t_read_iref"] + READ_AFTER_RESET
+    times["t_stop"]       = times["t_read_reset"] + STOP_AFTER_READ
     return times, frames
 
 
@@ -229,7 +234,7 @@ def main():
     times, frames = schedule()
     OUTPUT.write_text(deck(times, frames))
     for name, value in sorted(times.items(), key=lambda item: item[1]):
-        print(f"{name:<10}{value / 1000:10.3f} us")
+        print(f"{name:<18}{value / 1000:10.3f} us")
 
 
 if __name__ == "__main__":

@@ -7,27 +7,35 @@
 * Event times
 * ----------------------------------------------------------------------------
 * Times on the tester pins mark the start of a 5 ns edge.
-.param t_rst1    = 60u
-.param t_read0   = 380u
-.param t_frame1  = 400u
-.param t_decode1 = 423.5u
-.param t_sel1    = 425.5u
-.param t_read1   = 625.5u
-.param t_frame2  = 645.5u
-.param t_decode2 = 669u
-.param t_pre0    = 670u
-.param t_sel2    = 671u
-.param t_pre1    = 676u
-.param t_read2   = 1671u
-.param t_frame3  = 1691u
-.param t_decode3 = 1714.5u
-.param t_force0  = 1715.5u
-.param t_sel3    = 1716.5u
-.param t_read3   = 1816.5u
-.param t_force1  = 1826.5u
-.param t_rst0    = 1836.5u
-.param t_read4   = 2016.5u
-.param t_stop    = 2026.5u
+.param t_rst1           = 60u
+.param t_read0          = 380u
+.param t_frame_vbe      = 400u
+.param t_decode_vbe     = 423.5u
+.param t_sel_vbe        = 425.5u
+.param t_read_vbe       = 625.5u
+.param t_frame_normal1  = 645.5u
+.param t_decode_normal1 = 669u
+.param t_sel_normal1    = 671u
+.param t_read_normal1   = 871u
+.param t_frame_vref     = 891u
+.param t_decode_vref    = 914.5u
+.param t_pre0           = 915.5u
+.param t_sel_vref       = 916.5u
+.param t_pre1           = 921.5u
+.param t_read_vref      = 1916.5u
+.param t_frame_normal2  = 1936.5u
+.param t_decode_normal2 = 1960u
+.param t_sel_normal2    = 1962u
+.param t_read_normal2   = 2162u
+.param t_frame_iref     = 2182u
+.param t_decode_iref    = 2205.5u
+.param t_force0         = 2206.5u
+.param t_sel_iref       = 2207.5u
+.param t_read_iref      = 2307.5u
+.param t_rst0           = 2327.5u
+.param t_force1         = 2337.5u
+.param t_read_reset     = 2507.5u
+.param t_stop           = 2517.5u
 
 * ----------------------------------------------------------------------------
 * Tester clock, data and reset at vddl
@@ -87,34 +95,88 @@ vtm_sck  tm_sck_drive  0  pwl(
 +   669.505u      0        670u      0    670.005u {vddl}      670.5u {vddl}
 +   670.505u      0        671u      0    671.005u {vddl}      671.5u {vddl}
 +   671.505u      0        672u      0    672.005u {vddl}      672.5u {vddl}
-+   672.505u      0     1691.5u      0   1691.505u {vddl}       1692u {vddl}
-+  1692.005u      0     1692.5u      0   1692.505u {vddl}       1693u {vddl}
-+  1693.005u      0     1693.5u      0   1693.505u {vddl}       1694u {vddl}
-+  1694.005u      0     1694.5u      0   1694.505u {vddl}       1695u {vddl}
-+  1695.005u      0     1695.5u      0   1695.505u {vddl}       1696u {vddl}
-+  1696.005u      0     1696.5u      0   1696.505u {vddl}       1697u {vddl}
-+  1697.005u      0     1697.5u      0   1697.505u {vddl}       1698u {vddl}
-+  1698.005u      0     1698.5u      0   1698.505u {vddl}       1699u {vddl}
-+  1699.005u      0     1699.5u      0   1699.505u {vddl}       1700u {vddl}
-+  1700.005u      0     1700.5u      0   1700.505u {vddl}       1701u {vddl}
-+  1701.005u      0     1701.5u      0   1701.505u {vddl}       1702u {vddl}
-+  1702.005u      0     1702.5u      0   1702.505u {vddl}       1703u {vddl}
-+  1703.005u      0     1703.5u      0   1703.505u {vddl}       1704u {vddl}
-+  1704.005u      0     1704.5u      0   1704.505u {vddl}       1705u {vddl}
-+  1705.005u      0     1705.5u      0   1705.505u {vddl}       1706u {vddl}
-+  1706.005u      0     1706.5u      0   1706.505u {vddl}       1707u {vddl}
-+  1707.005u      0     1707.5u      0   1707.505u {vddl}       1708u {vddl}
-+  1708.005u      0     1708.5u      0   1708.505u {vddl}       1709u {vddl}
-+  1709.005u      0     1709.5u      0   1709.505u {vddl}       1710u {vddl}
-+  1710.005u      0     1710.5u      0   1710.505u {vddl}       1711u {vddl}
-+  1711.005u      0     1711.5u      0   1711.505u {vddl}       1712u {vddl}
-+  1712.005u      0     1712.5u      0   1712.505u {vddl}       1713u {vddl}
-+  1713.005u      0     1713.5u      0   1713.505u {vddl}       1714u {vddl}
-+  1714.005u      0     1714.5u      0   1714.505u {vddl}       1715u {vddl}
-+  1715.005u      0     1715.5u      0   1715.505u {vddl}       1716u {vddl}
-+  1716.005u      0     1716.5u      0   1716.505u {vddl}       1717u {vddl}
-+  1717.005u      0     1717.5u      0   1717.505u {vddl}       1718u {vddl}
-+  1718.005u      0
++   672.505u      0      891.5u      0    891.505u {vddl}        892u {vddl}
++   892.005u      0      892.5u      0    892.505u {vddl}        893u {vddl}
++   893.005u      0      893.5u      0    893.505u {vddl}        894u {vddl}
++   894.005u      0      894.5u      0    894.505u {vddl}        895u {vddl}
++   895.005u      0      895.5u      0    895.505u {vddl}        896u {vddl}
++   896.005u      0      896.5u      0    896.505u {vddl}        897u {vddl}
++   897.005u      0      897.5u      0    897.505u {vddl}        898u {vddl}
++   898.005u      0      898.5u      0    898.505u {vddl}        899u {vddl}
++   899.005u      0      899.5u      0    899.505u {vddl}        900u {vddl}
++   900.005u      0      900.5u      0    900.505u {vddl}        901u {vddl}
++   901.005u      0      901.5u      0    901.505u {vddl}        902u {vddl}
++   902.005u      0      902.5u      0    902.505u {vddl}        903u {vddl}
++   903.005u      0      903.5u      0    903.505u {vddl}        904u {vddl}
++   904.005u      0      904.5u      0    904.505u {vddl}        905u {vddl}
++   905.005u      0      905.5u      0    905.505u {vddl}        906u {vddl}
++   906.005u      0      906.5u      0    906.505u {vddl}        907u {vddl}
++   907.005u      0      907.5u      0    907.505u {vddl}        908u {vddl}
++   908.005u      0      908.5u      0    908.505u {vddl}        909u {vddl}
++   909.005u      0      909.5u      0    909.505u {vddl}        910u {vddl}
++   910.005u      0      910.5u      0    910.505u {vddl}        911u {vddl}
++   911.005u      0      911.5u      0    911.505u {vddl}        912u {vddl}
++   912.005u      0      912.5u      0    912.505u {vddl}        913u {vddl}
++   913.005u      0      913.5u      0    913.505u {vddl}        914u {vddl}
++   914.005u      0      914.5u      0    914.505u {vddl}        915u {vddl}
++   915.005u      0      915.5u      0    915.505u {vddl}        916u {vddl}
++   916.005u      0      916.5u      0    916.505u {vddl}        917u {vddl}
++   917.005u      0      917.5u      0    917.505u {vddl}        918u {vddl}
++   918.005u      0       1937u      0   1937.005u {vddl}     1937.5u {vddl}
++  1937.505u      0       1938u      0   1938.005u {vddl}     1938.5u {vddl}
++  1938.505u      0       1939u      0   1939.005u {vddl}     1939.5u {vddl}
++  1939.505u      0       1940u      0   1940.005u {vddl}     1940.5u {vddl}
++  1940.505u      0       1941u      0   1941.005u {vddl}     1941.5u {vddl}
++  1941.505u      0       1942u      0   1942.005u {vddl}     1942.5u {vddl}
++  1942.505u      0       1943u      0   1943.005u {vddl}     1943.5u {vddl}
++  1943.505u      0       1944u      0   1944.005u {vddl}     1944.5u {vddl}
++  1944.505u      0       1945u      0   1945.005u {vddl}     1945.5u {vddl}
++  1945.505u      0       1946u      0   1946.005u {vddl}     1946.5u {vddl}
++  1946.505u      0       1947u      0   1947.005u {vddl}     1947.5u {vddl}
++  1947.505u      0       1948u      0   1948.005u {vddl}     1948.5u {vddl}
++  1948.505u      0       1949u      0   1949.005u {vddl}     1949.5u {vddl}
++  1949.505u      0       1950u      0   1950.005u {vddl}     1950.5u {vddl}
++  1950.505u      0       1951u      0   1951.005u {vddl}     1951.5u {vddl}
++  1951.505u      0       1952u      0   1952.005u {vddl}     1952.5u {vddl}
++  1952.505u      0       1953u      0   1953.005u {vddl}     1953.5u {vddl}
++  1953.505u      0       1954u      0   1954.005u {vddl}     1954.5u {vddl}
++  1954.505u      0       1955u      0   1955.005u {vddl}     1955.5u {vddl}
++  1955.505u      0       1956u      0   1956.005u {vddl}     1956.5u {vddl}
++  1956.505u      0       1957u      0   1957.005u {vddl}     1957.5u {vddl}
++  1957.505u      0       1958u      0   1958.005u {vddl}     1958.5u {vddl}
++  1958.505u      0       1959u      0   1959.005u {vddl}     1959.5u {vddl}
++  1959.505u      0       1960u      0   1960.005u {vddl}     1960.5u {vddl}
++  1960.505u      0       1961u      0   1961.005u {vddl}     1961.5u {vddl}
++  1961.505u      0       1962u      0   1962.005u {vddl}     1962.5u {vddl}
++  1962.505u      0       1963u      0   1963.005u {vddl}     1963.5u {vddl}
++  1963.505u      0     2182.5u      0   2182.505u {vddl}       2183u {vddl}
++  2183.005u      0     2183.5u      0   2183.505u {vddl}       2184u {vddl}
++  2184.005u      0     2184.5u      0   2184.505u {vddl}       2185u {vddl}
++  2185.005u      0     2185.5u      0   2185.505u {vddl}       2186u {vddl}
++  2186.005u      0     2186.5u      0   2186.505u {vddl}       2187u {vddl}
++  2187.005u      0     2187.5u      0   2187.505u {vddl}       2188u {vddl}
++  2188.005u      0     2188.5u      0   2188.505u {vddl}       2189u {vddl}
++  2189.005u      0     2189.5u      0   2189.505u {vddl}       2190u {vddl}
++  2190.005u      0     2190.5u      0   2190.505u {vddl}       2191u {vddl}
++  2191.005u      0     2191.5u      0   2191.505u {vddl}       2192u {vddl}
++  2192.005u      0     2192.5u      0   2192.505u {vddl}       2193u {vddl}
++  2193.005u      0     2193.5u      0   2193.505u {vddl}       2194u {vddl}
++  2194.005u      0     2194.5u      0   2194.505u {vddl}       2195u {vddl}
++  2195.005u      0     2195.5u      0   2195.505u {vddl}       2196u {vddl}
++  2196.005u      0     2196.5u      0   2196.505u {vddl}       2197u {vddl}
++  2197.005u      0     2197.5u      0   2197.505u {vddl}       2198u {vddl}
++  2198.005u      0     2198.5u      0   2198.505u {vddl}       2199u {vddl}
++  2199.005u      0     2199.5u      0   2199.505u {vddl}       2200u {vddl}
++  2200.005u      0     2200.5u      0   2200.505u {vddl}       2201u {vddl}
++  2201.005u      0     2201.5u      0   2201.505u {vddl}       2202u {vddl}
++  2202.005u      0     2202.5u      0   2202.505u {vddl}       2203u {vddl}
++  2203.005u      0     2203.5u      0   2203.505u {vddl}       2204u {vddl}
++  2204.005u      0     2204.5u      0   2204.505u {vddl}       2205u {vddl}
++  2205.005u      0     2205.5u      0   2205.505u {vddl}       2206u {vddl}
++  2206.005u      0     2206.5u      0   2206.505u {vddl}       2207u {vddl}
++  2207.005u      0     2207.5u      0   2207.505u {vddl}       2208u {vddl}
++  2208.005u      0     2208.5u      0   2208.505u {vddl}       2209u {vddl}
++  2209.005u      0
 + )
 
 vtm_sdi  tm_sdi_drive  0  pwl(
@@ -127,18 +189,26 @@ vtm_sdi  tm_sdi_drive  0  pwl(
 +   647.505u      0      648.5u      0    648.505u {vddl}      650.5u {vddl}
 +   650.505u      0      651.5u      0    651.505u {vddl}      652.5u {vddl}
 +   652.505u      0      655.5u      0    655.505u {vddl}      659.5u {vddl}
-+   659.505u      0      663.5u      0    663.505u {vddl}      664.5u {vddl}
-+   664.505u      0       1692u      0   1692.005u {vddl}       1693u {vddl}
-+  1693.005u      0       1694u      0   1694.005u {vddl}       1696u {vddl}
-+  1696.005u      0       1697u      0   1697.005u {vddl}       1698u {vddl}
-+  1698.005u      0       1701u      0   1701.005u {vddl}       1705u {vddl}
-+  1705.005u      0       1709u      0   1709.005u {vddl}       1711u {vddl}
-+  1711.005u      0
++   659.505u      0        892u      0    892.005u {vddl}        893u {vddl}
++   893.005u      0        894u      0    894.005u {vddl}        896u {vddl}
++   896.005u      0        897u      0    897.005u {vddl}        898u {vddl}
++   898.005u      0        901u      0    901.005u {vddl}        905u {vddl}
++   905.005u      0        909u      0    909.005u {vddl}        910u {vddl}
++   910.005u      0     1937.5u      0   1937.505u {vddl}     1938.5u {vddl}
++  1938.505u      0     1939.5u      0   1939.505u {vddl}     1941.5u {vddl}
++  1941.505u      0     1942.5u      0   1942.505u {vddl}     1943.5u {vddl}
++  1943.505u      0     1946.5u      0   1946.505u {vddl}     1950.5u {vddl}
++  1950.505u      0       2183u      0   2183.005u {vddl}       2184u {vddl}
++  2184.005u      0       2185u      0   2185.005u {vddl}       2187u {vddl}
++  2187.005u      0       2188u      0   2188.005u {vddl}       2189u {vddl}
++  2189.005u      0       2192u      0   2192.005u {vddl}       2196u {vddl}
++  2196.005u      0       2200u      0   2200.005u {vddl}       2202u {vddl}
++  2202.005u      0
 + )
 
 vtm_rst_n  tm_rst_n_drive  0  pwl(
-+         0u      0         60u      0     60.005u {vddl}     1836.5u {vddl}
-+  1836.505u      0
++         0u      0         60u      0     60.005u {vddl}     2327.5u {vddl}
++  2327.505u      0
 + )
 
 * tester output resistance

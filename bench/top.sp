@@ -21,22 +21,33 @@ vrelay_pre    relay_pre    0  pwl(0 0 {t_pre0} 0 {t_pre0 + 1u} 1 {t_pre1} 1 {t_p
 vrelay_force  relay_force  0  pwl(0 0 {t_force0} 0 {t_force0 + 1u} 1 {t_force1} 1 {t_force1 + 1u} 0)
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.csparam t_read0 = {t_read0}
-.csparam t_read1 = {t_read1}
-.csparam t_read2 = {t_read2}
-.csparam t_read3 = {t_read3}
-.csparam t_read4 = {t_read4}
-.csparam t_stop  = {t_stop}
+.csparam t_read0          = {t_read0}
+.csparam t_decode_vbe     = {t_decode_vbe}
+.csparam t_read_vbe       = {t_read_vbe}
+.csparam t_decode_normal1 = {t_decode_normal1}
+.csparam t_read_normal1   = {t_read_normal1}
+.csparam t_decode_vref    = {t_decode_vref}
+.csparam t_read_vref      = {t_read_vref}
+.csparam t_decode_normal2 = {t_decode_normal2}
+.csparam t_read_normal2   = {t_read_normal2}
+.csparam t_decode_iref    = {t_decode_iref}
+.csparam t_read_iref      = {t_read_iref}
+.csparam t_rst0           = {t_rst0}
+.csparam t_read_reset     = {t_read_reset}
+.csparam t_stop           = {t_stop}
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vddl) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vbe) v(xdut.vref_raw)
+save v(vref) v(vdda) v(vddl) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) v(xdut.vnc)
++ v(xdut.vbe) v(xdut.vref_raw) v(xdut.xtestmux.rep_out) v(xdut.xtestmux.en_iref) v(xdut.xtestmux.en_iref_n)
 + v(sel_vbe) v(sel_vref) v(sel_iref) i(vdda_src) i(vforce) i(vload0) i(vload1) i(vload2) i(vload3)
 + @m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xcore.xnr3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xnr4.msky130_fd_pr__nfet_g5v0d10v5[id]
 .include bench/restore_top.inc
 
-tran 0.2u $&t_stop 0 2u
+* Start from zero and reach the state through the supply ramp: the
+* operating point of the res_xhigh_po chains can be false.
+tran 0.2u $&t_stop 0 2u uic
 
 * readings, each the mean of the 5 us before its time; the time axis is
 * passed in, because ngspice binds a vector named in a define at once
@@ -49,19 +60,32 @@ let ib0        = window_mean(-i(vload0), time, t_read0)
 let ib1        = window_mean(-i(vload1), time, t_read0)
 let ib2        = window_mean(-i(vload2), time, t_read0)
 let ib3        = window_mean(-i(vload3), time, t_read0)
-let test1      = window_mean(v(test), time, t_read1)
-let vref1      = window_mean(v(vref), time, t_read1)
-let test2      = window_mean(v(test), time, t_read2)
-let vref2      = window_mean(v(vref), time, t_read2)
-let iforce3    = window_mean(i(vforce), time, t_read3)
+let test1      = window_mean(v(test), time, t_read_vbe)
+let vref1      = window_mean(v(vref), time, t_read_vbe)
+let vref_n1    = window_mean(v(vref), time, t_read_normal1)
+let vraw_n1    = window_mean(v(xdut.vref_raw), time, t_read_normal1)
+let test2      = window_mean(v(test), time, t_read_vref)
+let vref2      = window_mean(v(vref), time, t_read_vref)
+let vref_n2    = window_mean(v(vref), time, t_read_normal2)
+let iforce3    = window_mean(i(vforce), time, t_read_iref)
 * core branch current, the four R1-side NMOS drain currents; the body
 * current of a res_xhigh_po B source reads without its restored TC
 let icore_all  = @m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id]
 + + @m.xdut.xcore.xnr3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr4.msky130_fd_pr__nfet_g5v0d10v5[id]
-let icore3     = window_mean(icore_all, time, t_read3)
-let vref3      = window_mean(v(vref), time, t_read3)
-let vref4      = window_mean(v(vref), time, t_read4)
-let selects4   = window_mean(v(sel_vbe) + v(sel_vref) + v(sel_iref), time, t_read4)
+let icore3     = window_mean(icore_all, time, t_read_iref)
+let vref3      = window_mean(v(vref), time, t_read_iref)
+let vref4      = window_mean(v(vref), time, t_read_reset)
+let selects4   = window_mean(v(sel_vbe) + v(sel_vref) + v(sel_iref), time, t_read_reset)
+
+* largest VREF excursion in % from a decoding or reset edge to the next
+* reading, against the normal-mode reading before the mode was entered
+define excursion_pct(vector, t, settled, from, to) vecmax(abs(vector / settled - 1) * (t ge from) * (t le to)) * 100
+let vbe_entry_pct  = excursion_pct(v(vref), time, vref0, t_decode_vbe, t_read_vbe)
+let vbe_exit_pct   = excursion_pct(v(vref), time, vref0, t_decode_normal1, t_read_normal1)
+let vref_entry_pct = excursion_pct(v(vref), time, vref_n1, t_decode_vref, t_read_vref)
+let vref_exit_pct  = excursion_pct(v(vref), time, vref_n1, t_decode_normal2, t_read_normal2)
+let iref_entry_pct = excursion_pct(v(vref), time, vref_n2, t_decode_iref, t_read_iref)
+let iref_exit_pct  = excursion_pct(v(vref), time, vref_n2, t_rst0, t_read_reset)
 
 let check_vref  = vref0
 let check_idd   = idd0
@@ -81,7 +105,7 @@ if $?core_good
   let ibias_low_ua      = vecmin(ibias_all) * 1e6
   let ibias_high_ua     = vecmax(ibias_all) * 1e6
   let readback_vbe_mv   = abs(test1 - vbe0) * 1000
-  let readback_vref_mv  = abs(test2 - vraw0) * 1000
+  let readback_vref_mv  = abs(test2 - vraw_n1) * 1000
   let readback_iref_pct = abs(iforce3 / icore3 - 1) * 100
   let shifts            = vector(3)
   let shifts[0] = abs(vref1 - vref0)
@@ -98,6 +122,12 @@ if $?core_good
   echo "vref_shift_mv = $&vref_shift_mv"
   echo "vref_reset_mv = $&vref_reset_mv"
   echo "selects_after_reset_v = $&selects4"
+  echo "vbe_entry_pct = $&vbe_entry_pct"
+  echo "vbe_exit_pct = $&vbe_exit_pct"
+  echo "vref_entry_pct = $&vref_entry_pct"
+  echo "vref_exit_pct = $&vref_exit_pct"
+  echo "iref_entry_pct = $&iref_entry_pct"
+  echo "iref_exit_pct = $&iref_exit_pct"
 end
 .endc
 .end
