@@ -4,34 +4,60 @@
 
 .subckt pufref_testmux vdda vss vddl vpg vpc vng vbe vref_raw test sel_vbe sel_vref sel_iref
 
+* The core's vbe node stays a port of this cell but nothing here touches it.
+* VBE mode reads a replica diode, so the pin's charge never reaches R2.
+
+* ----------------------------------------------------------------------------
+* Local bias
+* ----------------------------------------------------------------------------
+* Every device here that switches or whose drain swings takes its gate from
+* vpm or vnm, never from vpg, vpc or vng. A kick then lands on these two
+* nodes, which feed nothing in the core.
+
+* quarter of the vng unit, 62 nA at tt; drain sits steady on the vpm diode
+xbias_n     vpm        vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2.5   l=2    ad=0.725   as=0.725   pd=5.58   ps=5.58
+
+* PMOS diode, weak inversion at 62 nA, VSG near 1.1 V
+xbias_pd    vpm        vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=10   ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* copy of the PMOS diode into the NMOS diode
+xbias_p     vnm        vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=10   ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* NMOS diode, VGS near 0.8 V at 62 nA
+xbias_nd    vnm        vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=4    ad=0.58    as=0.58    pd=4.58   ps=4.58
+
+* reservoirs, hold the local bias through the shifter edges
+xdec_vpm    vpm        vdda       sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xdec_vnm    vnm        vss        sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+
 * ----------------------------------------------------------------------------
 * Level shifter, VBE channel
 * ----------------------------------------------------------------------------
 * Each shifter drives its en net high to close its transmission gate. With
-* both inputs off (vddl absent, or the select low), the NMOS on vng pulls en
-* low and the PMOS stack on vpg pulls en_n high, which turns the latch off from
-* either state. A pull on en alone would lose to a latch already held on,
-* because nothing then holds en_n low.
+* both inputs off (vddl absent, or the select low), the NMOS pull on vnm
+* pulls en low and the PMOS pull on vpm pulls en_n high, which turns the
+* latch off from either state.
 
 * input inverter on vddl, drives only the input pair gate
 xvbe_invp   sel_vbe_n  sel_vbe    vddl       vddl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xvbe_invn   sel_vbe_n  sel_vbe    vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * input pair, strong at 1.62 V gate drive
-xvbe_inon   en_vbe_n   sel_vbe    vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
+xvbe_inon   en_vbe_n   sel_vbe    vbe_lock   vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 xvbe_inoff  en_vbe     sel_vbe_n  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
+
+* Interlock, as wide as the input device. It lets the shifter turn on only
+* once the slow VREF_RAW gate has opened, because the controller's two-edge
+* gap is shorter than that gate's ramp.
+xvbe_lockn  vbe_lock   en_vref_n  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * cross-coupled pair, narrow and long so the input pair wins by ten times or more
 xvbe_latn   en_vbe_n   en_vbe     vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xvbe_lat    en_vbe     en_vbe_n   vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* off pull-down, about 1/50 of the vng unit
-xvbe_pulln  en_vbe     vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=20   ad=0.58    as=0.58    pd=4.58   ps=4.58
-
-* off pull-up, about 1/12 of the vpg unit, three long devices in series
-xvbe_pullpa vbe_pull1  vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xvbe_pullpb vbe_pull2  vpg        vbe_pull1  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xvbe_pullpc en_vbe_n   vpg        vbe_pull2  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* off pulls, near 3 nA down and 11 nA up at tt
+xvbe_pulln  en_vbe     vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xvbe_pullp  en_vbe_n   vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * power-up preset, holds en_vbe low on a vdda ramp with no bias yet
 xpre_vbe_en   en_vbe    vss        sky130_fd_pr__cap_mim_m3_1  w=6  l=6
@@ -40,30 +66,51 @@ xpre_vbe_enb  en_vbe_n  vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 * ----------------------------------------------------------------------------
 * Level shifter, VREF_RAW channel
 * ----------------------------------------------------------------------------
+* The latch drives two current-starved inverters, which ramp the gate pair
+* en_vref and en_vref_n over 10 to 50 us. The gate's channel charge then
+* flows out while the channel still conducts, into the pin's 50 pF, instead
+* of landing on the 1.2 Mohm VREF_RAW node in one step.
 
 * input inverter on vddl, drives only the input pair gate
 xref_invp   sel_vref_n sel_vref   vddl       vddl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xref_invn   sel_vref_n sel_vref   vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * input pair, strong at 1.62 V gate drive
-xref_inon   en_vref_n  sel_vref   vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
-xref_inoff  en_vref    sel_vref_n vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
+xref_inon   lat_vref_n sel_vref   vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
+xref_inoff  lat_vref   sel_vref_n vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * cross-coupled pair, narrow and long so the input pair wins by ten times or more
-xref_latn   en_vref_n  en_vref    vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xref_lat    en_vref    en_vref_n  vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xref_latn   lat_vref_n lat_vref   vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xref_lat    lat_vref   lat_vref_n vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* off pull-down, about 1/50 of the vng unit
-xref_pulln  en_vref    vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=20   ad=0.58    as=0.58    pd=4.58   ps=4.58
+* off pulls, near 3 nA down and 11 nA up at tt
+xref_pulln  lat_vref   vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xref_pullp  lat_vref_n vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* off pull-up, about 1/12 of the vpg unit, three long devices in series
-xref_pullpa ref_pull1  vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xref_pullpb ref_pull2  vpg        ref_pull1  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xref_pullpc en_vref_n  vpg        ref_pull2  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* power-up preset, holds lat_vref low on a vdda ramp with no bias yet
+xpre_ref_lat  lat_vref   vss       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+xpre_ref_latb lat_vref_n vdda      sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
-* power-up preset, holds en_vref low on a vdda ramp with no bias yet
-xpre_ref_en   en_vref   vss        sky130_fd_pr__cap_mim_m3_1  w=6  l=6
-xpre_ref_enb  en_vref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+* slow driver of en_vref; two long PMOS in series source near 5 nA
+xref_upa    ref_upa    vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xref_upb    ref_upb    vpm        ref_upa    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xref_upsw   en_vref    lat_vref_n ref_upb    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xref_dnsw   en_vref    lat_vref_n ref_dn     vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* sink near 8 nA at tt, 4 nA at ss_cold
+xref_dn     ref_dn     vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=20   ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* slow driver of en_vref_n, same devices
+xrefb_upa   refb_upa   vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xrefb_upb   refb_upb   vpm        refb_upa   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xrefb_upsw  en_vref_n  lat_vref   refb_upb   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xrefb_dnsw  en_vref_n  lat_vref   refb_dn    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xrefb_dn    refb_dn    vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=20   ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* Gate presets, about 35 fF each. They hold the gate pair open while the
+* drivers have no bias on a vdda ramp, and set most of the ramp time.
+xpre_ref_en   en_vref   vss        sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xpre_ref_enb  en_vref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 
 * ----------------------------------------------------------------------------
 * Level shifter, current channel
@@ -74,49 +121,76 @@ xcur_invp   sel_iref_n sel_iref   vddl       vddl  sky130_fd_pr__pfet_g5v0d10v5 
 xcur_invn   sel_iref_n sel_iref   vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * input pair, strong at 1.62 V gate drive
-xcur_inon   en_iref_n  sel_iref   vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
+xcur_inon   en_iref_n  sel_iref   cur_lock   vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 xcur_inoff  en_iref    sel_iref_n vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
+
+* interlock with the slow VREF_RAW gate, as in the VBE channel
+xcur_lockn  cur_lock   en_vref_n  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * cross-coupled pair, narrow and long so the input pair wins by ten times or more
 xcur_latn   en_iref_n  en_iref    vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xcur_lat    en_iref    en_iref_n  vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=8    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* off pull-down, about 1/50 of the vng unit
-xcur_pulln  en_iref    vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=20   ad=0.58    as=0.58    pd=4.58   ps=4.58
-
-* off pull-up, about 1/12 of the vpg unit, three long devices in series
-xcur_pullpa cur_pull1  vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xcur_pullpb cur_pull2  vpg        cur_pull1  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xcur_pullpc en_iref_n  vpg        cur_pull2  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* off pulls, near 3 nA down and 11 nA up at tt
+xcur_pulln  en_iref    vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xcur_pullp  en_iref_n  vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * power-up preset, holds en_iref low on a vdda ramp with no bias yet
 xpre_cur_en   en_iref   vss        sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 xpre_cur_enb  en_iref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 * ----------------------------------------------------------------------------
+* VBE replica
+* ----------------------------------------------------------------------------
+* Always on, so no gate on vpg or vpc ever sees its drain change state. The
+* pin charges only vbe_copy, which feeds nothing in the core.
+
+* two core units, the output branch's copy, for its current density
+xvr_unita1  vr_mida1   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
+xvr_unita2  vr_mida2   vpg        vr_mida1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
+xvr_unita3  vr_cas     vpg        vr_mida2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
+xvr_unitb1  vr_midb1   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
+xvr_unitb2  vr_midb2   vpg        vr_midb1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
+xvr_unitb3  vr_cas     vpg        vr_midb2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
+
+* cascodes as the output branch's, one a unit, for the same unit VSD
+xvr_cas1    vbe_copy   vpc        vr_cas     vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=1    ad=1.16    as=1.16    pd=8.58   ps=8.58
+xvr_cas2    vbe_copy   vpc        vr_cas     vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=1    ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* same pnp as Q3, placed beside it
+xvr_q       vss        vss        vbe_copy   sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ----------------------------------------------------------------------------
 * Replica of I0
 * ----------------------------------------------------------------------------
-* The replica is switched only at its drain, to keep switches off vpg and vpc.
-* With the transmission gate open, rep_out floats up to vdda and the unit,
-* left with no drain voltage, draws no current.
+* Always on and steered, so its drain never leaves saturation. Out of
+* current mode it flows through the dummy switch into an NMOS diode that
+* sits near the 1.0 V the tester forces, so steering moves rep_out by less
+* than 50 mV.
 
 * core unit, long L for Vt matching
 xrep_unita  rep_mida   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
 xrep_unitb  rep_midb   vpg        rep_mida   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
 xrep_unitc  rep_cas    vpg        rep_midb   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
 
-* cascode, wide and short for a low VSG
-xrep_cas    rep_out    vpc        rep_cas    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=10    l=1    ad=2.9     as=2.9     pd=20.58  ps=20.58
+* cascode as the core's, one a unit, for the same unit VSD
+xrep_cas    rep_out    vpc        rep_cas    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=1    ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* dummy switch, on whenever the current gate is open
+xrep_dummysw rep_out   en_iref_n  rep_dummy  vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* dummy load, VGS of 1.01, 1.04 and 1.01 V at tt, ss_cold and ff_hot
+xrep_dummy  rep_dummy  rep_dummy  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Transmission gates
 * ----------------------------------------------------------------------------
 
 * long L to cut leakage at 125 C, Ron near 20 kohm
-xvbe_tgn    test       en_vbe     vbe        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
-xvbe_tgp    test       en_vbe_n   vbe        vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
+xvbe_tgn    test       en_vbe     vbe_copy   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
+xvbe_tgp    test       en_vbe_n   vbe_copy   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* long L to cut leakage onto the 1.2 Mohm node
+* long L to cut leakage onto the 1.2 Mohm node; gates ramped slowly
 xref_tgn    test       en_vref    vref_raw   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 xref_tgp    test       en_vref_n  vref_raw   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
@@ -128,29 +202,41 @@ xcur_tgp    test       en_iref_n  rep_out    vdda  sky130_fd_pr__pfet_g5v0d10v5 
 * Wire load estimate
 * ----------------------------------------------------------------------------
 
+cw_vpm       vpm         vss  3f
+cw_vnm       vnm         vss  3f
 cw_vbe_inb   sel_vbe_n   vss  2f
 cw_vbe_en    en_vbe      vss  3f
 cw_vbe_enb   en_vbe_n    vss  3f
-cw_vbe_pull1 vbe_pull1   vss  1f
-cw_vbe_pull2 vbe_pull2   vss  1f
+cw_vbe_lock  vbe_lock    vss  1f
 cw_ref_inb   sel_vref_n  vss  2f
+cw_ref_lat   lat_vref    vss  3f
+cw_ref_latb  lat_vref_n  vss  3f
+cw_ref_upa   ref_upa     vss  1f
+cw_ref_up    ref_upb     vss  1f
+cw_ref_dn    ref_dn      vss  1f
+cw_refb_upa  refb_upa    vss  1f
+cw_refb_up   refb_upb    vss  1f
+cw_refb_dn   refb_dn     vss  1f
 cw_ref_en    en_vref     vss  3f
-cw_ref_enb   en_vref_n   vss  3f
-cw_ref_pull1 ref_pull1   vss  1f
-cw_ref_pull2 ref_pull2   vss  1f
+cw_ref_enb   en_vref_n   vss  5f
 cw_cur_inb   sel_iref_n  vss  2f
 cw_cur_en    en_iref     vss  3f
 cw_cur_enb   en_iref_n   vss  3f
-cw_cur_pull1 cur_pull1   vss  1f
-cw_cur_pull2 cur_pull2   vss  1f
+cw_cur_lock  cur_lock    vss  1f
+cw_vr_mida1  vr_mida1    vss  2f
+cw_vr_mida2  vr_mida2    vss  2f
+cw_vr_midb1  vr_midb1    vss  2f
+cw_vr_midb2  vr_midb2    vss  2f
+cw_vr_cas    vr_cas      vss  2f
+cw_vbe_copy  vbe_copy    vss  3f
 cw_rep_mida  rep_mida    vss  2f
 cw_rep_midb  rep_midb    vss  2f
 cw_rep_cas   rep_cas     vss  2f
 cw_rep_out   rep_out     vss  2f
+cw_rep_dummy rep_dummy   vss  1f
 cw_sel_vbe   sel_vbe     vss  3f
 cw_sel_vref  sel_vref    vss  3f
 cw_sel_iref  sel_iref    vss  3f
-cw_vbe       vbe         vss  3f
 cw_vref_raw  vref_raw    vss  3f
 cw_test      test        vss  10f
 
