@@ -14,7 +14,7 @@
 * vpm or vnm, never from vpg, vpc or vng. A kick then lands on these two
 * nodes, which feed nothing in the core.
 
-* quarter of the vng unit, 62 nA at tt; drain sits steady on the vpm diode
+* quarter of the vng unit, 62 nA at tt, drain steady on the vpm diode
 xbias_n     vpm        vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2.5   l=2    ad=0.725   as=0.725   pd=5.58   ps=5.58
 
 * PMOS diode, weak inversion at 62 nA, VSG near 1.1 V
@@ -91,7 +91,7 @@ xref_pullp  lat_vref_n vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5 
 xpre_ref_lat  lat_vref   vss       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 xpre_ref_latb lat_vref_n vdda      sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
-* slow driver of en_vref; two long PMOS in series source near 5 nA
+* slow driver of en_vref, two long PMOS in series source near 5 nA
 xref_upa    ref_upa    vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xref_upb    ref_upb    vpm        ref_upa    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xref_upsw   en_vref    lat_vref_n ref_upb    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
@@ -190,7 +190,7 @@ xrep_dummy  rep_dummy  rep_dummy  vss        vss   sky130_fd_pr__nfet_g5v0d10v5 
 xvbe_tgn    test       en_vbe     vbe_copy   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 xvbe_tgp    test       en_vbe_n   vbe_copy   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* long L to cut leakage onto the 1.2 Mohm node; gates ramped slowly
+* long L to cut leakage onto the 1.2 Mohm node, gates ramped slowly
 xref_tgn    test       en_vref    vref_raw   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 xref_tgp    test       en_vref_n  vref_raw   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
