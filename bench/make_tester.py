@@ -34,20 +34,43 @@ EDGE       = 5
 
 RESET_RELEASE = 60_000
 READ_NORMAL   = 380_000
-FRAME1_START  = 400_000
 
-DWELL_VBE    = 200_000
-DWELL_VREF   = 1_000_000
-DWELL_IREF   = 100_000
-DWELL_NORMAL = 200_000
+DWELL_VBE         = 200_000
+DWELL_VREF        = 1_000_000
+DWELL_VREF_SHORT  = 200_000
+DWELL_IREF        = 100_000
+DWELL_NORMAL      = 200_000
 
 FRAME_AFTER_READ = 20_000
-SELECT_DROP      = 1_000
-PREDRIVE_HOLD    = 5_000
-FORCE_HOLD       = 10_000
+READ_WINDOW      = 5_000
 RESET_AFTER_READ = 20_000
 READ_AFTER_RESET = 200_000
 STOP_AFTER_READ  = 10_000
+
+# VREF_RAW pre-drive, made in mode 0 through a relay. The relay opens no
+# more than RELEASE_TO_DECODE before the mode 2 decoding edge, which keeps
+# the droop of the 50 pF pin into the 1 Gohm load under 0.8 mV.
+RELAY_AFTER_READ  = 10_000
+RELAY_CLOSED      = 20_000
+RELEASE_TO_DECODE = 30_000
+
+# After mode 2 is left, the pin stays untouched and no mode other than 0 is
+# sent for QUIET_AFTER_VREF, because the slow VREF_RAW gate still conducts.
+QUIET_AFTER_VREF = 50_000
+
+# The 1.0 V force of mode 3 starts in mode 0 and is held after the exit
+FORCE_LEAD = 1_000
+FORCE_HOLD = 10_000
+
+
+def start_for_decode(decode):
+    """Frame start whose decoding edge falls at decode."""
+    return decode - rising_edge(0, FRAME_BITS - 1)
+
+
+def frame_end(start):
+    """Time after the last clock edge of a frame."""
+    return start + (FRAME_BITS + EXTRA_EDGES) * SCK_PERIOD
 
 
 def frame_bits(mode):
@@ -63,6 +86,8 @@ def rising_edge(frame_start, bit):
 
 def mode_change(times, frames, name, start, mode, dwell):
     """One frame from start: its decoding edge, select edge and reading."""
+    if frames and start < frame_end(frames[-1][0]):
+        raise ValueError(f"frame {name} overlaps the frame before it")
     times[f"t_frame_{name}"]  = start
     times[f"t_decode_{name}"] = rising_edge(start, FRAME_BITS - 1)
     times[f"t_sel_{name}"]    = times[f"t_decode_{name}"] + GAP_EDGES * SCK_PERIOD
@@ -71,11 +96,21 @@ def mode_change(times, frames, name, start, mode, dwell):
     return times[f"t_read_{name}"] + FRAME_AFTER_READ
 
 
+def predrive(times, name, close):
+    """Relay closed from close, and the decoding edge of mode 2 it serves."""
+    times[f"t_relay_on_{name}"]  = close
+    times[f"t_relay_off_{name}"] = close + RELAY_CLOSED
+    return times[f"t_relay_off_{name}"] + RELEASE_TO_DECODE
+
+
 def schedule():
     """Event times of the top bench and the frames that set the modes.
 
     Each test mode is entered from normal mode and left back to it, with a
-    reading after every change, so each edge has a settled reading before it.
+    reading after every change. Every spacing the tester rules allow is
+    used at its tightest: the mode 2 frame comes the longest allowed time
+    after the relay opens, and mode 1, and later the mode 3 force, follow
+    mode 2 after the shortest allowed quiet time.
     """
     times = {}
     frames = []
@@ -83,22 +118,30 @@ def schedule():
     times["t_rst1"]  = RESET_RELEASE
     times["t_read0"] = READ_NORMAL
 
-    # VBE, then normal
-    start = mode_change(times, frames, "vbe", FRAME1_START, MODE_VBE, DWELL_VBE)
-    start = mode_change(times, frames, "normal1", start, MODE_NORMAL, DWELL_NORMAL)
+    # pre-drive, VREF_RAW, then normal
+    decode = predrive(times, "a", READ_NORMAL + RELAY_AFTER_READ)
+    start = mode_change(times, frames, "vref", start_for_decode(decode), MODE_VREF, DWELL_VREF)
+    mode_change(times, frames, "normal1", start, MODE_NORMAL, 0)
 
-    # VREF_RAW with the pin pre-driven to 1.2 V, then normal
-    start = mode_change(times, frames, "vref", start, MODE_VREF, DWELL_VREF)
-    times["t_pre0"] = times["t_decode_vref"] + SELECT_DROP
-    times["t_pre1"] = times["t_sel_vref"] + PREDRIVE_HOLD
+    # VBE at the end of the quiet time, read in normal mode just before it
+    decode = times["t_decode_normal1"] + QUIET_AFTER_VREF
+    times["t_read_normal1"] = decode
+    start = mode_change(times, frames, "vbe", start_for_decode(decode), MODE_VBE, DWELL_VBE)
     start = mode_change(times, frames, "normal2", start, MODE_NORMAL, DWELL_NORMAL)
 
-    # replica current with the pin forced to 1.0 V until the reset has
-    # opened the gate, so the reset edge sees the pin where it was read
-    mode_change(times, frames, "iref", start, MODE_IREF, DWELL_IREF)
-    times["t_force0"]     = times["t_decode_iref"] + SELECT_DROP
+    # pre-drive, a short VREF_RAW visit, then normal
+    decode = predrive(times, "b", times["t_read_normal2"] + RELAY_AFTER_READ)
+    start = mode_change(times, frames, "vref_short", start_for_decode(decode), MODE_VREF, DWELL_VREF_SHORT)
+    mode_change(times, frames, "normal3", start, MODE_NORMAL, 0)
+
+    # force from the end of the quiet time, then the replica current; the
+    # reset leaves the mode and the force outlasts it
+    times["t_force_on"] = times["t_decode_normal3"] + QUIET_AFTER_VREF
+    decode = times["t_force_on"] + FORCE_LEAD
+    times["t_read_normal3"] = decode
+    mode_change(times, frames, "iref", start_for_decode(decode), MODE_IREF, DWELL_IREF)
     times["t_rst0"]       = times["t_read_iref"] + RESET_AFTER_READ
-    times["t_force1"]     = times["t_rst0"] + FORCE_HOLD
+    times["t_force_off"]  = times["t_rst0"] + FORCE_HOLD
     times["t_read_reset"] = times["t_read_iref"] + READ_AFTER_RESET
     times["t_stop"]       = times["t_read_reset"] + STOP_AFTER_READ
     return times, frames
@@ -133,6 +176,25 @@ def reset_levels(times):
     return [(times["t_rst1"], 1), (times["t_rst0"], 0)]
 
 
+def relay_levels(times):
+    """Pre-drive relay control changes as (time, level)."""
+    changes = []
+    for name in ("a", "b"):
+        changes.append((times[f"t_relay_on_{name}"], 1))
+        changes.append((times[f"t_relay_off_{name}"], 0))
+    return changes
+
+
+def force_levels(times):
+    """Force relay control changes as (time, level)."""
+    return [(times["t_force_on"], 1), (times["t_force_off"], 0)]
+
+
+def track_levels(times):
+    """Track-and-hold control, tracking through the first normal reading."""
+    return [(times["t_read0"] - READ_WINDOW, 1), (times["t_read0"], 0)]
+
+
 def pwl_points(changes):
     """PWL corners from level changes, starting low, each ramp EDGE long."""
     points = [(0, 0)]
@@ -153,11 +215,11 @@ def microseconds(nanoseconds):
     return text + "u"
 
 
-def pwl_lines(name, node, points):
+def pwl_lines(name, node, points, high="{vddl}"):
     """Voltage source lines, four corners to a line."""
     words = []
     for time, level in points:
-        words.append(f"{microseconds(time):>10} {'{vddl}' if level else '0':>6}")
+        words.append(f"{microseconds(time):>10} {high if level else '0':>6}")
     lines = [f"{name}  {node}  0  pwl("]
     for start in range(0, len(words), 4):
         lines.append("+ " + "  ".join(words[start:start + 4]))
@@ -199,6 +261,13 @@ def deck(times, frames):
         "rtm_sdi    tm_sdi_drive    tm_sdi    100",
         "rtm_rst_n  tm_rst_n_drive  tm_rst_n  100",
     ]
+
+    lines += ruled("Test pin relays and track-and-hold, 0 to 1 V control")
+    lines += pwl_lines("vrelay_pre", "relay_pre", pwl_points(relay_levels(times)), "1")
+    lines.append("")
+    lines += pwl_lines("vrelay_force", "relay_force", pwl_points(force_levels(times)), "1")
+    lines.append("")
+    lines += pwl_lines("vtrack", "track", pwl_points(track_levels(times)), "1")
 
     lines += ruled("Controller, co-simulated by Verilator")
     lines += [

@@ -46,9 +46,10 @@ xvbe_invn   sel_vbe_n  sel_vbe    vss        vss   sky130_fd_pr__nfet_g5v0d10v5 
 xvbe_inon   en_vbe_n   sel_vbe    vbe_lock   vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 xvbe_inoff  en_vbe     sel_vbe_n  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 
-* Interlock, as wide as the input device. It lets the shifter turn on only
-* once the slow VREF_RAW gate has opened, because the controller's two-edge
-* gap is shorter than that gate's ramp.
+* Interlock, as wide as the input device. It holds this gate open until the
+* slow VREF_RAW gate is nearly open, because the controller's two-edge gap
+* is shorter than that gate's ramp. It does not keep a tester drive off
+* VREF_RAW, so the tester waits after mode 2 before any other mode.
 xvbe_lockn  vbe_lock   en_vref_n  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1    ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * cross-coupled pair, narrow and long so the input pair wins by ten times or more
@@ -66,10 +67,11 @@ xpre_vbe_enb  en_vbe_n  vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 * ----------------------------------------------------------------------------
 * Level shifter, VREF_RAW channel
 * ----------------------------------------------------------------------------
-* The latch drives two current-starved inverters, which ramp the gate pair
-* en_vref and en_vref_n over 10 to 50 us. The gate's channel charge then
-* flows out while the channel still conducts, into the pin's 50 pF, instead
-* of landing on the 1.2 Mohm VREF_RAW node in one step.
+* The latch drives two current-starved inverters, which open the gate pair
+* en_vref and en_vref_n over 18 to 48 us and close it in 4 to 9 us. On
+* either ramp the gate's channel charge flows out while the channel still
+* conducts, into the pin's 50 pF, instead of landing on the 1.2 Mohm
+* VREF_RAW node in one step.
 
 * input inverter on vddl, drives only the input pair gate
 xref_invp   sel_vref_n sel_vref   vddl       vddl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -97,8 +99,10 @@ xref_upb    ref_upb    vpm        ref_upa    vdda  sky130_fd_pr__pfet_g5v0d10v5 
 xref_upsw   en_vref    lat_vref_n ref_upb    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xref_dnsw   en_vref    lat_vref_n ref_dn     vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* sink near 8 nA at tt, 4 nA at ss_cold
-xref_dn     ref_dn     vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=20   ad=0.29    as=0.29    pd=2.58   ps=2.58
+* Sink near 24 nA at tt and 12 nA at ss_cold, three times the source, so
+* the gate closes faster than it opens. The tester's wait after mode 2 is
+* set by this closing time.
+xref_dn     ref_dn     vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
 
 * slow driver of en_vref_n, same devices
 xrefb_upa   refb_upa   vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
@@ -143,7 +147,9 @@ xpre_cur_enb  en_iref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 * VBE replica
 * ----------------------------------------------------------------------------
 * Always on, so no gate on vpg or vpc ever sees its drain change state. The
-* pin charges only vbe_copy, which feeds nothing in the core.
+* pin charges only vbe_copy, which feeds nothing in the core. A pin left
+* near 1 V by an earlier mode forward-biases the pnp for about a
+* microsecond on entry, and that current goes to the substrate.
 
 * two core units, the output branch's copy, for its current density
 xvr_unita1  vr_mida1   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
@@ -165,8 +171,9 @@ xvr_q       vss        vss        vbe_copy   sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ----------------------------------------------------------------------------
 * Always on and steered, so its drain never leaves saturation. Out of
 * current mode it flows through the dummy switch into an NMOS diode that
-* sits near the 1.0 V the tester forces, so steering moves rep_out by less
-* than 50 mV.
+* sits near the 1.0 V the tester forces. Both paths are off for about 50 ns
+* in each flip, and rep_out then swings between 0.3 and 2.5 V, but the
+* cascode keeps the units saturated and vpg does not see it.
 
 * core unit, long L for Vt matching
 xrep_unita  rep_mida   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
