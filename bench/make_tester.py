@@ -39,7 +39,6 @@ DWELL_VBE         = 200_000
 DWELL_VREF        = 1_000_000
 DWELL_VREF_SHORT  = 200_000
 DWELL_IREF        = 100_000
-DWELL_NORMAL      = 200_000
 
 FRAME_AFTER_READ = 20_000
 READ_WINDOW      = 5_000
@@ -54,8 +53,10 @@ RELAY_AFTER_READ  = 10_000
 RELAY_CLOSED      = 20_000
 RELEASE_TO_DECODE = 30_000
 
-# After mode 2 is left, the pin stays untouched and no mode other than 0 is
-# sent for QUIET_AFTER_VREF, because the slow VREF_RAW gate still conducts.
+# Pin actions wait PIN_AFTER_MODE0 after the edge that enters mode 0. After
+# mode 2 the pin stays untouched and no mode other than 0 is sent for
+# QUIET_AFTER_VREF, because the slow VREF_RAW gate still conducts.
+PIN_AFTER_MODE0  = 5_000
 QUIET_AFTER_VREF = 50_000
 
 # The 1.0 V force of mode 3 starts in mode 0 and is held after the exit
@@ -109,8 +110,9 @@ def schedule():
     Each test mode is entered from normal mode and left back to it, with a
     reading after every change. Every spacing the tester rules allow is
     used at its tightest: the mode 2 frame comes the longest allowed time
-    after the relay opens, and mode 1, and later the mode 3 force, follow
-    mode 2 after the shortest allowed quiet time.
+    after the relay opens, the second pre-drive starts the shortest allowed
+    time after mode 1 is left, and mode 1, and later the mode 3 force,
+    follow mode 2 after the shortest allowed quiet time.
     """
     times = {}
     frames = []
@@ -127,10 +129,11 @@ def schedule():
     decode = times["t_decode_normal1"] + QUIET_AFTER_VREF
     times["t_read_normal1"] = decode
     start = mode_change(times, frames, "vbe", start_for_decode(decode), MODE_VBE, DWELL_VBE)
-    start = mode_change(times, frames, "normal2", start, MODE_NORMAL, DWELL_NORMAL)
+    mode_change(times, frames, "normal2", start, MODE_NORMAL, 0)
 
-    # pre-drive, a short VREF_RAW visit, then normal
-    decode = predrive(times, "b", times["t_read_normal2"] + RELAY_AFTER_READ)
+    # pre-drive at once, a short VREF_RAW visit, then normal
+    decode = predrive(times, "b", times["t_decode_normal2"] + PIN_AFTER_MODE0)
+    times["t_read_normal2"] = decode
     start = mode_change(times, frames, "vref_short", start_for_decode(decode), MODE_VREF, DWELL_VREF_SHORT)
     mode_change(times, frames, "normal3", start, MODE_NORMAL, 0)
 
@@ -303,7 +306,7 @@ def main():
     times, frames = schedule()
     OUTPUT.write_text(deck(times, frames))
     for name, value in sorted(times.items(), key=lambda item: item[1]):
-        print(f"{name:<18}{value / 1000:10.3f} us")
+        print(f"{name:<20}{value / 1000:10.3f} us")
 
 
 if __name__ == "__main__":

@@ -26,26 +26,26 @@
 .param t_frame_normal2     = 1757.5u
 .param t_decode_normal2    = 1781u
 .param t_sel_normal2       = 1783u
-.param t_read_normal2      = 1983u
-.param t_relay_on_b        = 1993u
-.param t_relay_off_b       = 2013u
-.param t_frame_vref_short  = 2019.5u
-.param t_decode_vref_short = 2043u
-.param t_sel_vref_short    = 2045u
-.param t_read_vref_short   = 2245u
-.param t_frame_normal3     = 2265u
-.param t_decode_normal3    = 2288.5u
-.param t_sel_normal3       = 2290.5u
-.param t_frame_iref        = 2316u
-.param t_force_on          = 2338.5u
-.param t_read_normal3      = 2339.5u
-.param t_decode_iref       = 2339.5u
-.param t_sel_iref          = 2341.5u
-.param t_read_iref         = 2441.5u
-.param t_rst0              = 2461.5u
-.param t_force_off         = 2471.5u
-.param t_read_reset        = 2641.5u
-.param t_stop              = 2651.5u
+.param t_relay_on_b        = 1786u
+.param t_relay_off_b       = 1806u
+.param t_frame_vref_short  = 1812.5u
+.param t_read_normal2      = 1836u
+.param t_decode_vref_short = 1836u
+.param t_sel_vref_short    = 1838u
+.param t_read_vref_short   = 2038u
+.param t_frame_normal3     = 2058u
+.param t_decode_normal3    = 2081.5u
+.param t_sel_normal3       = 2083.5u
+.param t_frame_iref        = 2109u
+.param t_force_on          = 2131.5u
+.param t_read_normal3      = 2132.5u
+.param t_decode_iref       = 2132.5u
+.param t_sel_iref          = 2134.5u
+.param t_read_iref         = 2234.5u
+.param t_rst0              = 2254.5u
+.param t_force_off         = 2264.5u
+.param t_read_reset        = 2434.5u
+.param t_stop              = 2444.5u
 
 * ----------------------------------------------------------------------------
 * Tester clock, data and reset at vddl
@@ -159,88 +159,88 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1781.505u      0       1782u      0   1782.005u {vddl}     1782.5u {vddl}
 +  1782.505u      0       1783u      0   1783.005u {vddl}     1783.5u {vddl}
 +  1783.505u      0       1784u      0   1784.005u {vddl}     1784.5u {vddl}
-+  1784.505u      0       2020u      0   2020.005u {vddl}     2020.5u {vddl}
-+  2020.505u      0       2021u      0   2021.005u {vddl}     2021.5u {vddl}
-+  2021.505u      0       2022u      0   2022.005u {vddl}     2022.5u {vddl}
-+  2022.505u      0       2023u      0   2023.005u {vddl}     2023.5u {vddl}
-+  2023.505u      0       2024u      0   2024.005u {vddl}     2024.5u {vddl}
-+  2024.505u      0       2025u      0   2025.005u {vddl}     2025.5u {vddl}
-+  2025.505u      0       2026u      0   2026.005u {vddl}     2026.5u {vddl}
-+  2026.505u      0       2027u      0   2027.005u {vddl}     2027.5u {vddl}
-+  2027.505u      0       2028u      0   2028.005u {vddl}     2028.5u {vddl}
-+  2028.505u      0       2029u      0   2029.005u {vddl}     2029.5u {vddl}
-+  2029.505u      0       2030u      0   2030.005u {vddl}     2030.5u {vddl}
-+  2030.505u      0       2031u      0   2031.005u {vddl}     2031.5u {vddl}
-+  2031.505u      0       2032u      0   2032.005u {vddl}     2032.5u {vddl}
-+  2032.505u      0       2033u      0   2033.005u {vddl}     2033.5u {vddl}
-+  2033.505u      0       2034u      0   2034.005u {vddl}     2034.5u {vddl}
-+  2034.505u      0       2035u      0   2035.005u {vddl}     2035.5u {vddl}
-+  2035.505u      0       2036u      0   2036.005u {vddl}     2036.5u {vddl}
-+  2036.505u      0       2037u      0   2037.005u {vddl}     2037.5u {vddl}
-+  2037.505u      0       2038u      0   2038.005u {vddl}     2038.5u {vddl}
-+  2038.505u      0       2039u      0   2039.005u {vddl}     2039.5u {vddl}
-+  2039.505u      0       2040u      0   2040.005u {vddl}     2040.5u {vddl}
-+  2040.505u      0       2041u      0   2041.005u {vddl}     2041.5u {vddl}
-+  2041.505u      0       2042u      0   2042.005u {vddl}     2042.5u {vddl}
-+  2042.505u      0       2043u      0   2043.005u {vddl}     2043.5u {vddl}
-+  2043.505u      0       2044u      0   2044.005u {vddl}     2044.5u {vddl}
-+  2044.505u      0       2045u      0   2045.005u {vddl}     2045.5u {vddl}
-+  2045.505u      0       2046u      0   2046.005u {vddl}     2046.5u {vddl}
-+  2046.505u      0     2265.5u      0   2265.505u {vddl}       2266u {vddl}
-+  2266.005u      0     2266.5u      0   2266.505u {vddl}       2267u {vddl}
-+  2267.005u      0     2267.5u      0   2267.505u {vddl}       2268u {vddl}
-+  2268.005u      0     2268.5u      0   2268.505u {vddl}       2269u {vddl}
-+  2269.005u      0     2269.5u      0   2269.505u {vddl}       2270u {vddl}
-+  2270.005u      0     2270.5u      0   2270.505u {vddl}       2271u {vddl}
-+  2271.005u      0     2271.5u      0   2271.505u {vddl}       2272u {vddl}
-+  2272.005u      0     2272.5u      0   2272.505u {vddl}       2273u {vddl}
-+  2273.005u      0     2273.5u      0   2273.505u {vddl}       2274u {vddl}
-+  2274.005u      0     2274.5u      0   2274.505u {vddl}       2275u {vddl}
-+  2275.005u      0     2275.5u      0   2275.505u {vddl}       2276u {vddl}
-+  2276.005u      0     2276.5u      0   2276.505u {vddl}       2277u {vddl}
-+  2277.005u      0     2277.5u      0   2277.505u {vddl}       2278u {vddl}
-+  2278.005u      0     2278.5u      0   2278.505u {vddl}       2279u {vddl}
-+  2279.005u      0     2279.5u      0   2279.505u {vddl}       2280u {vddl}
-+  2280.005u      0     2280.5u      0   2280.505u {vddl}       2281u {vddl}
-+  2281.005u      0     2281.5u      0   2281.505u {vddl}       2282u {vddl}
-+  2282.005u      0     2282.5u      0   2282.505u {vddl}       2283u {vddl}
-+  2283.005u      0     2283.5u      0   2283.505u {vddl}       2284u {vddl}
-+  2284.005u      0     2284.5u      0   2284.505u {vddl}       2285u {vddl}
-+  2285.005u      0     2285.5u      0   2285.505u {vddl}       2286u {vddl}
-+  2286.005u      0     2286.5u      0   2286.505u {vddl}       2287u {vddl}
-+  2287.005u      0     2287.5u      0   2287.505u {vddl}       2288u {vddl}
-+  2288.005u      0     2288.5u      0   2288.505u {vddl}       2289u {vddl}
-+  2289.005u      0     2289.5u      0   2289.505u {vddl}       2290u {vddl}
-+  2290.005u      0     2290.5u      0   2290.505u {vddl}       2291u {vddl}
-+  2291.005u      0     2291.5u      0   2291.505u {vddl}       2292u {vddl}
-+  2292.005u      0     2316.5u      0   2316.505u {vddl}       2317u {vddl}
-+  2317.005u      0     2317.5u      0   2317.505u {vddl}       2318u {vddl}
-+  2318.005u      0     2318.5u      0   2318.505u {vddl}       2319u {vddl}
-+  2319.005u      0     2319.5u      0   2319.505u {vddl}       2320u {vddl}
-+  2320.005u      0     2320.5u      0   2320.505u {vddl}       2321u {vddl}
-+  2321.005u      0     2321.5u      0   2321.505u {vddl}       2322u {vddl}
-+  2322.005u      0     2322.5u      0   2322.505u {vddl}       2323u {vddl}
-+  2323.005u      0     2323.5u      0   2323.505u {vddl}       2324u {vddl}
-+  2324.005u      0     2324.5u      0   2324.505u {vddl}       2325u {vddl}
-+  2325.005u      0     2325.5u      0   2325.505u {vddl}       2326u {vddl}
-+  2326.005u      0     2326.5u      0   2326.505u {vddl}       2327u {vddl}
-+  2327.005u      0     2327.5u      0   2327.505u {vddl}       2328u {vddl}
-+  2328.005u      0     2328.5u      0   2328.505u {vddl}       2329u {vddl}
-+  2329.005u      0     2329.5u      0   2329.505u {vddl}       2330u {vddl}
-+  2330.005u      0     2330.5u      0   2330.505u {vddl}       2331u {vddl}
-+  2331.005u      0     2331.5u      0   2331.505u {vddl}       2332u {vddl}
-+  2332.005u      0     2332.5u      0   2332.505u {vddl}       2333u {vddl}
-+  2333.005u      0     2333.5u      0   2333.505u {vddl}       2334u {vddl}
-+  2334.005u      0     2334.5u      0   2334.505u {vddl}       2335u {vddl}
-+  2335.005u      0     2335.5u      0   2335.505u {vddl}       2336u {vddl}
-+  2336.005u      0     2336.5u      0   2336.505u {vddl}       2337u {vddl}
-+  2337.005u      0     2337.5u      0   2337.505u {vddl}       2338u {vddl}
-+  2338.005u      0     2338.5u      0   2338.505u {vddl}       2339u {vddl}
-+  2339.005u      0     2339.5u      0   2339.505u {vddl}       2340u {vddl}
-+  2340.005u      0     2340.5u      0   2340.505u {vddl}       2341u {vddl}
-+  2341.005u      0     2341.5u      0   2341.505u {vddl}       2342u {vddl}
-+  2342.005u      0     2342.5u      0   2342.505u {vddl}       2343u {vddl}
-+  2343.005u      0
++  1784.505u      0       1813u      0   1813.005u {vddl}     1813.5u {vddl}
++  1813.505u      0       1814u      0   1814.005u {vddl}     1814.5u {vddl}
++  1814.505u      0       1815u      0   1815.005u {vddl}     1815.5u {vddl}
++  1815.505u      0       1816u      0   1816.005u {vddl}     1816.5u {vddl}
++  1816.505u      0       1817u      0   1817.005u {vddl}     1817.5u {vddl}
++  1817.505u      0       1818u      0   1818.005u {vddl}     1818.5u {vddl}
++  1818.505u      0       1819u      0   1819.005u {vddl}     1819.5u {vddl}
++  1819.505u      0       1820u      0   1820.005u {vddl}     1820.5u {vddl}
++  1820.505u      0       1821u      0   1821.005u {vddl}     1821.5u {vddl}
++  1821.505u      0       1822u      0   1822.005u {vddl}     1822.5u {vddl}
++  1822.505u      0       1823u      0   1823.005u {vddl}     1823.5u {vddl}
++  1823.505u      0       1824u      0   1824.005u {vddl}     1824.5u {vddl}
++  1824.505u      0       1825u      0   1825.005u {vddl}     1825.5u {vddl}
++  1825.505u      0       1826u      0   1826.005u {vddl}     1826.5u {vddl}
++  1826.505u      0       1827u      0   1827.005u {vddl}     1827.5u {vddl}
++  1827.505u      0       1828u      0   1828.005u {vddl}     1828.5u {vddl}
++  1828.505u      0       1829u      0   1829.005u {vddl}     1829.5u {vddl}
++  1829.505u      0       1830u      0   1830.005u {vddl}     1830.5u {vddl}
++  1830.505u      0       1831u      0   1831.005u {vddl}     1831.5u {vddl}
++  1831.505u      0       1832u      0   1832.005u {vddl}     1832.5u {vddl}
++  1832.505u      0       1833u      0   1833.005u {vddl}     1833.5u {vddl}
++  1833.505u      0       1834u      0   1834.005u {vddl}     1834.5u {vddl}
++  1834.505u      0       1835u      0   1835.005u {vddl}     1835.5u {vddl}
++  1835.505u      0       1836u      0   1836.005u {vddl}     1836.5u {vddl}
++  1836.505u      0       1837u      0   1837.005u {vddl}     1837.5u {vddl}
++  1837.505u      0       1838u      0   1838.005u {vddl}     1838.5u {vddl}
++  1838.505u      0       1839u      0   1839.005u {vddl}     1839.5u {vddl}
++  1839.505u      0     2058.5u      0   2058.505u {vddl}       2059u {vddl}
++  2059.005u      0     2059.5u      0   2059.505u {vddl}       2060u {vddl}
++  2060.005u      0     2060.5u      0   2060.505u {vddl}       2061u {vddl}
++  2061.005u      0     2061.5u      0   2061.505u {vddl}       2062u {vddl}
++  2062.005u      0     2062.5u      0   2062.505u {vddl}       2063u {vddl}
++  2063.005u      0     2063.5u      0   2063.505u {vddl}       2064u {vddl}
++  2064.005u      0     2064.5u      0   2064.505u {vddl}       2065u {vddl}
++  2065.005u      0     2065.5u      0   2065.505u {vddl}       2066u {vddl}
++  2066.005u      0     2066.5u      0   2066.505u {vddl}       2067u {vddl}
++  2067.005u      0     2067.5u      0   2067.505u {vddl}       2068u {vddl}
++  2068.005u      0     2068.5u      0   2068.505u {vddl}       2069u {vddl}
++  2069.005u      0     2069.5u      0   2069.505u {vddl}       2070u {vddl}
++  2070.005u      0     2070.5u      0   2070.505u {vddl}       2071u {vddl}
++  2071.005u      0     2071.5u      0   2071.505u {vddl}       2072u {vddl}
++  2072.005u      0     2072.5u      0   2072.505u {vddl}       2073u {vddl}
++  2073.005u      0     2073.5u      0   2073.505u {vddl}       2074u {vddl}
++  2074.005u      0     2074.5u      0   2074.505u {vddl}       2075u {vddl}
++  2075.005u      0     2075.5u      0   2075.505u {vddl}       2076u {vddl}
++  2076.005u      0     2076.5u      0   2076.505u {vddl}       2077u {vddl}
++  2077.005u      0     2077.5u      0   2077.505u {vddl}       2078u {vddl}
++  2078.005u      0     2078.5u      0   2078.505u {vddl}       2079u {vddl}
++  2079.005u      0     2079.5u      0   2079.505u {vddl}       2080u {vddl}
++  2080.005u      0     2080.5u      0   2080.505u {vddl}       2081u {vddl}
++  2081.005u      0     2081.5u      0   2081.505u {vddl}       2082u {vddl}
++  2082.005u      0     2082.5u      0   2082.505u {vddl}       2083u {vddl}
++  2083.005u      0     2083.5u      0   2083.505u {vddl}       2084u {vddl}
++  2084.005u      0     2084.5u      0   2084.505u {vddl}       2085u {vddl}
++  2085.005u      0     2109.5u      0   2109.505u {vddl}       2110u {vddl}
++  2110.005u      0     2110.5u      0   2110.505u {vddl}       2111u {vddl}
++  2111.005u      0     2111.5u      0   2111.505u {vddl}       2112u {vddl}
++  2112.005u      0     2112.5u      0   2112.505u {vddl}       2113u {vddl}
++  2113.005u      0     2113.5u      0   2113.505u {vddl}       2114u {vddl}
++  2114.005u      0     2114.5u      0   2114.505u {vddl}       2115u {vddl}
++  2115.005u      0     2115.5u      0   2115.505u {vddl}       2116u {vddl}
++  2116.005u      0     2116.5u      0   2116.505u {vddl}       2117u {vddl}
++  2117.005u      0     2117.5u      0   2117.505u {vddl}       2118u {vddl}
++  2118.005u      0     2118.5u      0   2118.505u {vddl}       2119u {vddl}
++  2119.005u      0     2119.5u      0   2119.505u {vddl}       2120u {vddl}
++  2120.005u      0     2120.5u      0   2120.505u {vddl}       2121u {vddl}
++  2121.005u      0     2121.5u      0   2121.505u {vddl}       2122u {vddl}
++  2122.005u      0     2122.5u      0   2122.505u {vddl}       2123u {vddl}
++  2123.005u      0     2123.5u      0   2123.505u {vddl}       2124u {vddl}
++  2124.005u      0     2124.5u      0   2124.505u {vddl}       2125u {vddl}
++  2125.005u      0     2125.5u      0   2125.505u {vddl}       2126u {vddl}
++  2126.005u      0     2126.5u      0   2126.505u {vddl}       2127u {vddl}
++  2127.005u      0     2127.5u      0   2127.505u {vddl}       2128u {vddl}
++  2128.005u      0     2128.5u      0   2128.505u {vddl}       2129u {vddl}
++  2129.005u      0     2129.5u      0   2129.505u {vddl}       2130u {vddl}
++  2130.005u      0     2130.5u      0   2130.505u {vddl}       2131u {vddl}
++  2131.005u      0     2131.5u      0   2131.505u {vddl}       2132u {vddl}
++  2132.005u      0     2132.5u      0   2132.505u {vddl}       2133u {vddl}
++  2133.005u      0     2133.5u      0   2133.505u {vddl}       2134u {vddl}
++  2134.005u      0     2134.5u      0   2134.505u {vddl}       2135u {vddl}
++  2135.005u      0     2135.5u      0   2135.505u {vddl}       2136u {vddl}
++  2136.005u      0
 + )
 
 vtm_sdi  tm_sdi_drive  0  pwl(
@@ -262,26 +262,26 @@ vtm_sdi  tm_sdi_drive  0  pwl(
 +  1759.505u      0     1760.5u      0   1760.505u {vddl}     1762.5u {vddl}
 +  1762.505u      0     1763.5u      0   1763.505u {vddl}     1764.5u {vddl}
 +  1764.505u      0     1767.5u      0   1767.505u {vddl}     1771.5u {vddl}
-+  1771.505u      0     2020.5u      0   2020.505u {vddl}     2021.5u {vddl}
-+  2021.505u      0     2022.5u      0   2022.505u {vddl}     2024.5u {vddl}
-+  2024.505u      0     2025.5u      0   2025.505u {vddl}     2026.5u {vddl}
-+  2026.505u      0     2029.5u      0   2029.505u {vddl}     2033.5u {vddl}
-+  2033.505u      0     2037.5u      0   2037.505u {vddl}     2038.5u {vddl}
-+  2038.505u      0       2266u      0   2266.005u {vddl}       2267u {vddl}
-+  2267.005u      0       2268u      0   2268.005u {vddl}       2270u {vddl}
-+  2270.005u      0       2271u      0   2271.005u {vddl}       2272u {vddl}
-+  2272.005u      0       2275u      0   2275.005u {vddl}       2279u {vddl}
-+  2279.005u      0       2317u      0   2317.005u {vddl}       2318u {vddl}
-+  2318.005u      0       2319u      0   2319.005u {vddl}       2321u {vddl}
-+  2321.005u      0       2322u      0   2322.005u {vddl}       2323u {vddl}
-+  2323.005u      0       2326u      0   2326.005u {vddl}       2330u {vddl}
-+  2330.005u      0       2334u      0   2334.005u {vddl}       2336u {vddl}
-+  2336.005u      0
++  1771.505u      0     1813.5u      0   1813.505u {vddl}     1814.5u {vddl}
++  1814.505u      0     1815.5u      0   1815.505u {vddl}     1817.5u {vddl}
++  1817.505u      0     1818.5u      0   1818.505u {vddl}     1819.5u {vddl}
++  1819.505u      0     1822.5u      0   1822.505u {vddl}     1826.5u {vddl}
++  1826.505u      0     1830.5u      0   1830.505u {vddl}     1831.5u {vddl}
++  1831.505u      0       2059u      0   2059.005u {vddl}       2060u {vddl}
++  2060.005u      0       2061u      0   2061.005u {vddl}       2063u {vddl}
++  2063.005u      0       2064u      0   2064.005u {vddl}       2065u {vddl}
++  2065.005u      0       2068u      0   2068.005u {vddl}       2072u {vddl}
++  2072.005u      0       2110u      0   2110.005u {vddl}       2111u {vddl}
++  2111.005u      0       2112u      0   2112.005u {vddl}       2114u {vddl}
++  2114.005u      0       2115u      0   2115.005u {vddl}       2116u {vddl}
++  2116.005u      0       2119u      0   2119.005u {vddl}       2123u {vddl}
++  2123.005u      0       2127u      0   2127.005u {vddl}       2129u {vddl}
++  2129.005u      0
 + )
 
 vtm_rst_n  tm_rst_n_drive  0  pwl(
-+         0u      0         60u      0     60.005u {vddl}     2461.5u {vddl}
-+  2461.505u      0
++         0u      0         60u      0     60.005u {vddl}     2254.5u {vddl}
++  2254.505u      0
 + )
 
 * tester output resistance
@@ -294,13 +294,13 @@ rtm_rst_n  tm_rst_n_drive  tm_rst_n  100
 * ----------------------------------------------------------------------------
 vrelay_pre  relay_pre  0  pwl(
 +         0u      0        390u      0    390.005u      1        410u      1
-+   410.005u      0       1993u      0   1993.005u      1       2013u      1
-+  2013.005u      0
++   410.005u      0       1786u      0   1786.005u      1       1806u      1
++  1806.005u      0
 + )
 
 vrelay_force  relay_force  0  pwl(
-+         0u      0     2338.5u      0   2338.505u      1     2471.5u      1
-+  2471.505u      0
++         0u      0     2131.5u      0   2131.505u      1     2264.5u      1
++  2264.505u      0
 + )
 
 vtrack  track  0  pwl(
