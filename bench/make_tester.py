@@ -20,9 +20,10 @@ EXTRA_EDGES = 3
 GAP_EDGES   = 2
 TRIM        = 0
 
-MODE_VBE  = 1
-MODE_VREF = 2
-MODE_IREF = 3
+MODE_NORMAL = 0
+MODE_VBE    = 1
+MODE_VREF   = 2
+MODE_IREF   = 3
 
 # ----------------------------------------------------------------------------
 # Tester timing, integer nanoseconds
@@ -33,19 +34,44 @@ EDGE       = 5
 
 RESET_RELEASE = 60_000
 READ_NORMAL   = 380_000
-FRAME1_START  = 400_000
 
-DWELL_VBE  = 200_000
-DWELL_VREF = 1_000_000
-DWELL_IREF = 100_000
+DWELL_VBE         = 200_000
+DWELL_VREF        = 1_000_000
+DWELL_VREF_SHORT  = 200_000
+DWELL_IREF        = 100_000
 
 FRAME_AFTER_READ = 20_000
-SELECT_DROP      = 1_000
-PREDRIVE_HOLD    = 5_000
-FORCE_HOLD       = 10_000
+READ_WINDOW      = 5_000
 RESET_AFTER_READ = 20_000
 READ_AFTER_RESET = 200_000
 STOP_AFTER_READ  = 10_000
+
+# VREF_RAW pre-drive, made in mode 0 through a relay. The relay opens no
+# more than RELEASE_TO_DECODE before the mode 2 decoding edge, which keeps
+# the droop of the 50 pF pin into the 1 Gohm load under 0.8 mV.
+RELAY_AFTER_READ  = 10_000
+RELAY_CLOSED      = 20_000
+RELEASE_TO_DECODE = 30_000
+
+# Pin actions wait PIN_AFTER_MODE0 after the edge that enters mode 0. After
+# mode 2 the pin stays untouched and no mode other than 0 is sent for
+# QUIET_AFTER_VREF, because the slow VREF_RAW gate still conducts.
+PIN_AFTER_MODE0  = 5_000
+QUIET_AFTER_VREF = 50_000
+
+# The 1.0 V force of mode 3 starts in mode 0 and is held after the exit
+FORCE_LEAD = 1_000
+FORCE_HOLD = 10_000
+
+
+def start_for_decode(decode):
+    """Frame start whose decoding edge falls at decode."""
+    return decode - rising_edge(0, FRAME_BITS - 1)
+
+
+def frame_end(start):
+    """Time after the last clock edge of a frame."""
+    return start + (FRAME_BITS + EXTRA_EDGES) * SCK_PERIOD
 
 
 def frame_bits(mode):
@@ -59,43 +85,68 @@ def rising_edge(frame_start, bit):
     return frame_start + bit * SCK_PERIOD + (SCK_PERIOD - SCK_HIGH)
 
 
+def mode_change(times, frames, name, start, mode, dwell):
+    """One frame from start: its decoding edge, select edge and reading."""
+    if frames and start < frame_end(frames[-1][0]):
+        raise ValueError(f"frame {name} overlaps the frame before it")
+    times[f"t_frame_{name}"]  = start
+    times[f"t_decode_{name}"] = rising_edge(start, FRAME_BITS - 1)
+    times[f"t_sel_{name}"]    = times[f"t_decode_{name}"] + GAP_EDGES * SCK_PERIOD
+    times[f"t_read_{name}"]   = times[f"t_sel_{name}"] + dwell
+    frames.append((start, mode))
+    return times[f"t_read_{name}"] + FRAME_AFTER_READ
+
+
+def predrive(times, name, close):
+    """Relay closed from close, and the decoding edge of mode 2 it serves."""
+    times[f"t_relay_on_{name}"]  = close
+    times[f"t_relay_off_{name}"] = close + RELAY_CLOSED
+    return times[f"t_relay_off_{name}"] + RELEASE_TO_DECODE
+
+
 def schedule():
-    """Event times of the top bench and the frames that set the modes."""
+    """Event times of the top bench and the frames that set the modes.
+
+    Each test mode is entered from normal mode and left back to it, with a
+    reading after every change. Every spacing the tester rules allow is
+    used at its tightest: the mode 2 frame comes the longest allowed time
+    after the relay opens, the second pre-drive starts the shortest allowed
+    time after mode 1 is left, and mode 1, and later the mode 3 force,
+    follow mode 2 after the shortest allowed quiet time.
+    """
     times = {}
     frames = []
 
-    times["t_rst1"]    = RESET_RELEASE
-    times["t_read0"]   = READ_NORMAL
+    times["t_rst1"]  = RESET_RELEASE
+    times["t_read0"] = READ_NORMAL
 
-    # VBE
-    times["t_frame1"]  = FRAME1_START
-    times["t_decode1"] = rising_edge(FRAME1_START, FRAME_BITS - 1)
-    times["t_sel1"]    = times["t_decode1"] + GAP_EDGES * SCK_PERIOD
-    times["t_read1"]   = times["t_sel1"] + DWELL_VBE
-    frames.append((times["t_frame1"], MODE_VBE))
+    # pre-drive, VREF_RAW, then normal
+    decode = predrive(times, "a", READ_NORMAL + RELAY_AFTER_READ)
+    start = mode_change(times, frames, "vref", start_for_decode(decode), MODE_VREF, DWELL_VREF)
+    mode_change(times, frames, "normal1", start, MODE_NORMAL, 0)
 
-    # VREF_RAW with the pin pre-driven to 1.2 V
-    times["t_frame2"]  = times["t_read1"] + FRAME_AFTER_READ
-    times["t_decode2"] = rising_edge(times["t_frame2"], FRAME_BITS - 1)
-    times["t_sel2"]    = times["t_decode2"] + GAP_EDGES * SCK_PERIOD
-    times["t_read2"]   = times["t_sel2"] + DWELL_VREF
-    times["t_pre0"]    = times["t_decode2"] + SELECT_DROP
-    times["t_pre1"]    = times["t_sel2"] + PREDRIVE_HOLD
-    frames.append((times["t_frame2"], MODE_VREF))
+    # VBE at the end of the quiet time, read in normal mode just before it
+    decode = times["t_decode_normal1"] + QUIET_AFTER_VREF
+    times["t_read_normal1"] = decode
+    start = mode_change(times, frames, "vbe", start_for_decode(decode), MODE_VBE, DWELL_VBE)
+    mode_change(times, frames, "normal2", start, MODE_NORMAL, 0)
 
-    # replica current with the pin forced to 1.0 V
-    times["t_frame3"]  = times["t_read2"] + FRAME_AFTER_READ
-    times["t_decode3"] = rising_edge(times["t_frame3"], FRAME_BITS - 1)
-    times["t_sel3"]    = times["t_decode3"] + GAP_EDGES * SCK_PERIOD
-    times["t_read3"]   = times["t_sel3"] + DWELL_IREF
-    times["t_force0"]  = times["t_decode3"] + SELECT_DROP
-    times["t_force1"]  = times["t_read3"] + FORCE_HOLD
-    frames.append((times["t_frame3"], MODE_IREF))
+    # pre-drive at once, a short VREF_RAW visit, then normal
+    decode = predrive(times, "b", times["t_decode_normal2"] + PIN_AFTER_MODE0)
+    times["t_read_normal2"] = decode
+    start = mode_change(times, frames, "vref_short", start_for_decode(decode), MODE_VREF, DWELL_VREF_SHORT)
+    mode_change(times, frames, "normal3", start, MODE_NORMAL, 0)
 
-    # reset back to normal mode
-    times["t_rst0"]    = times["t_read3"] + RESET_AFTER_READ
-    times["t_read4"]   = times["t_read3"] + READ_AFTER_RESET
-    times["t_stop"]    = times["t_read4"] + STOP_AFTER_READ
+    # force from the end of the quiet time, then the replica current; the
+    # reset leaves the mode and the force outlasts it
+    times["t_force_on"] = times["t_decode_normal3"] + QUIET_AFTER_VREF
+    decode = times["t_force_on"] + FORCE_LEAD
+    times["t_read_normal3"] = decode
+    mode_change(times, frames, "iref", start_for_decode(decode), MODE_IREF, DWELL_IREF)
+    times["t_rst0"]       = times["t_read_iref"] + RESET_AFTER_READ
+    times["t_force_off"]  = times["t_rst0"] + FORCE_HOLD
+    times["t_read_reset"] = times["t_read_iref"] + READ_AFTER_RESET
+    times["t_stop"]       = times["t_read_reset"] + STOP_AFTER_READ
     return times, frames
 
 
@@ -128,6 +179,25 @@ def reset_levels(times):
     return [(times["t_rst1"], 1), (times["t_rst0"], 0)]
 
 
+def relay_levels(times):
+    """Pre-drive relay control changes as (time, level)."""
+    changes = []
+    for name in ("a", "b"):
+        changes.append((times[f"t_relay_on_{name}"], 1))
+        changes.append((times[f"t_relay_off_{name}"], 0))
+    return changes
+
+
+def force_levels(times):
+    """Force relay control changes as (time, level)."""
+    return [(times["t_force_on"], 1), (times["t_force_off"], 0)]
+
+
+def track_levels(times):
+    """Track-and-hold control, tracking through the first normal reading."""
+    return [(times["t_read0"] - READ_WINDOW, 1), (times["t_read0"], 0)]
+
+
 def pwl_points(changes):
     """PWL corners from level changes, starting low, each ramp EDGE long."""
     points = [(0, 0)]
@@ -148,11 +218,11 @@ def microseconds(nanoseconds):
     return text + "u"
 
 
-def pwl_lines(name, node, points):
+def pwl_lines(name, node, points, high="{vddl}"):
     """Voltage source lines, four corners to a line."""
     words = []
     for time, level in points:
-        words.append(f"{microseconds(time):>10} {'{vddl}' if level else '0':>6}")
+        words.append(f"{microseconds(time):>10} {high if level else '0':>6}")
     lines = [f"{name}  {node}  0  pwl("]
     for start in range(0, len(words), 4):
         lines.append("+ " + "  ".join(words[start:start + 4]))
@@ -195,6 +265,13 @@ def deck(times, frames):
         "rtm_rst_n  tm_rst_n_drive  tm_rst_n  100",
     ]
 
+    lines += ruled("Test pin relays and track-and-hold, 0 to 1 V control")
+    lines += pwl_lines("vrelay_pre", "relay_pre", pwl_points(relay_levels(times)), "1")
+    lines.append("")
+    lines += pwl_lines("vrelay_force", "relay_force", pwl_points(force_levels(times)), "1")
+    lines.append("")
+    lines += pwl_lines("vtrack", "track", pwl_points(track_levels(times)), "1")
+
     lines += ruled("Controller, co-simulated by Verilator")
     lines += [
         "* XSPICE bridges and gates default to 1 ns, so every delay is set here.",
@@ -229,7 +306,7 @@ def main():
     times, frames = schedule()
     OUTPUT.write_text(deck(times, frames))
     for name, value in sorted(times.items(), key=lambda item: item[1]):
-        print(f"{name:<10}{value / 1000:10.3f} us")
+        print(f"{name:<20}{value / 1000:10.3f} us")
 
 
 if __name__ == "__main__":

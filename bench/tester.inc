@@ -7,144 +7,306 @@
 * Event times
 * ----------------------------------------------------------------------------
 * Times on the tester pins mark the start of a 5 ns edge.
-.param t_rst1    = 60u
-.param t_read0   = 380u
-.param t_frame1  = 400u
-.param t_decode1 = 423.5u
-.param t_sel1    = 425.5u
-.param t_read1   = 625.5u
-.param t_frame2  = 645.5u
-.param t_decode2 = 669u
-.param t_pre0    = 670u
-.param t_sel2    = 671u
-.param t_pre1    = 676u
-.param t_read2   = 1671u
-.param t_frame3  = 1691u
-.param t_decode3 = 1714.5u
-.param t_force0  = 1715.5u
-.param t_sel3    = 1716.5u
-.param t_read3   = 1816.5u
-.param t_force1  = 1826.5u
-.param t_rst0    = 1836.5u
-.param t_read4   = 2016.5u
-.param t_stop    = 2026.5u
+.param t_rst1              = 60u
+.param t_read0             = 380u
+.param t_relay_on_a        = 390u
+.param t_relay_off_a       = 410u
+.param t_frame_vref        = 416.5u
+.param t_decode_vref       = 440u
+.param t_sel_vref          = 442u
+.param t_read_vref         = 1442u
+.param t_frame_normal1     = 1462u
+.param t_decode_normal1    = 1485.5u
+.param t_sel_normal1       = 1487.5u
+.param t_frame_vbe         = 1512u
+.param t_read_normal1      = 1535.5u
+.param t_decode_vbe        = 1535.5u
+.param t_sel_vbe           = 1537.5u
+.param t_read_vbe          = 1737.5u
+.param t_frame_normal2     = 1757.5u
+.param t_decode_normal2    = 1781u
+.param t_sel_normal2       = 1783u
+.param t_relay_on_b        = 1786u
+.param t_relay_off_b       = 1806u
+.param t_frame_vref_short  = 1812.5u
+.param t_read_normal2      = 1836u
+.param t_decode_vref_short = 1836u
+.param t_sel_vref_short    = 1838u
+.param t_read_vref_short   = 2038u
+.param t_frame_normal3     = 2058u
+.param t_decode_normal3    = 2081.5u
+.param t_sel_normal3       = 2083.5u
+.param t_frame_iref        = 2109u
+.param t_force_on          = 2131.5u
+.param t_read_normal3      = 2132.5u
+.param t_decode_iref       = 2132.5u
+.param t_sel_iref          = 2134.5u
+.param t_read_iref         = 2234.5u
+.param t_rst0              = 2254.5u
+.param t_force_off         = 2264.5u
+.param t_read_reset        = 2434.5u
+.param t_stop              = 2444.5u
 
 * ----------------------------------------------------------------------------
 * Tester clock, data and reset at vddl
 * ----------------------------------------------------------------------------
 vtm_sck  tm_sck_drive  0  pwl(
-+         0u      0      400.5u      0    400.505u {vddl}        401u {vddl}
-+   401.005u      0      401.5u      0    401.505u {vddl}        402u {vddl}
-+   402.005u      0      402.5u      0    402.505u {vddl}        403u {vddl}
-+   403.005u      0      403.5u      0    403.505u {vddl}        404u {vddl}
-+   404.005u      0      404.5u      0    404.505u {vddl}        405u {vddl}
-+   405.005u      0      405.5u      0    405.505u {vddl}        406u {vddl}
-+   406.005u      0      406.5u      0    406.505u {vddl}        407u {vddl}
-+   407.005u      0      407.5u      0    407.505u {vddl}        408u {vddl}
-+   408.005u      0      408.5u      0    408.505u {vddl}        409u {vddl}
-+   409.005u      0      409.5u      0    409.505u {vddl}        410u {vddl}
-+   410.005u      0      410.5u      0    410.505u {vddl}        411u {vddl}
-+   411.005u      0      411.5u      0    411.505u {vddl}        412u {vddl}
-+   412.005u      0      412.5u      0    412.505u {vddl}        413u {vddl}
-+   413.005u      0      413.5u      0    413.505u {vddl}        414u {vddl}
-+   414.005u      0      414.5u      0    414.505u {vddl}        415u {vddl}
-+   415.005u      0      415.5u      0    415.505u {vddl}        416u {vddl}
-+   416.005u      0      416.5u      0    416.505u {vddl}        417u {vddl}
-+   417.005u      0      417.5u      0    417.505u {vddl}        418u {vddl}
-+   418.005u      0      418.5u      0    418.505u {vddl}        419u {vddl}
-+   419.005u      0      419.5u      0    419.505u {vddl}        420u {vddl}
-+   420.005u      0      420.5u      0    420.505u {vddl}        421u {vddl}
-+   421.005u      0      421.5u      0    421.505u {vddl}        422u {vddl}
-+   422.005u      0      422.5u      0    422.505u {vddl}        423u {vddl}
-+   423.005u      0      423.5u      0    423.505u {vddl}        424u {vddl}
-+   424.005u      0      424.5u      0    424.505u {vddl}        425u {vddl}
-+   425.005u      0      425.5u      0    425.505u {vddl}        426u {vddl}
-+   426.005u      0      426.5u      0    426.505u {vddl}        427u {vddl}
-+   427.005u      0        646u      0    646.005u {vddl}      646.5u {vddl}
-+   646.505u      0        647u      0    647.005u {vddl}      647.5u {vddl}
-+   647.505u      0        648u      0    648.005u {vddl}      648.5u {vddl}
-+   648.505u      0        649u      0    649.005u {vddl}      649.5u {vddl}
-+   649.505u      0        650u      0    650.005u {vddl}      650.5u {vddl}
-+   650.505u      0        651u      0    651.005u {vddl}      651.5u {vddl}
-+   651.505u      0        652u      0    652.005u {vddl}      652.5u {vddl}
-+   652.505u      0        653u      0    653.005u {vddl}      653.5u {vddl}
-+   653.505u      0        654u      0    654.005u {vddl}      654.5u {vddl}
-+   654.505u      0        655u      0    655.005u {vddl}      655.5u {vddl}
-+   655.505u      0        656u      0    656.005u {vddl}      656.5u {vddl}
-+   656.505u      0        657u      0    657.005u {vddl}      657.5u {vddl}
-+   657.505u      0        658u      0    658.005u {vddl}      658.5u {vddl}
-+   658.505u      0        659u      0    659.005u {vddl}      659.5u {vddl}
-+   659.505u      0        660u      0    660.005u {vddl}      660.5u {vddl}
-+   660.505u      0        661u      0    661.005u {vddl}      661.5u {vddl}
-+   661.505u      0        662u      0    662.005u {vddl}      662.5u {vddl}
-+   662.505u      0        663u      0    663.005u {vddl}      663.5u {vddl}
-+   663.505u      0        664u      0    664.005u {vddl}      664.5u {vddl}
-+   664.505u      0        665u      0    665.005u {vddl}      665.5u {vddl}
-+   665.505u      0        666u      0    666.005u {vddl}      666.5u {vddl}
-+   666.505u      0        667u      0    667.005u {vddl}      667.5u {vddl}
-+   667.505u      0        668u      0    668.005u {vddl}      668.5u {vddl}
-+   668.505u      0        669u      0    669.005u {vddl}      669.5u {vddl}
-+   669.505u      0        670u      0    670.005u {vddl}      670.5u {vddl}
-+   670.505u      0        671u      0    671.005u {vddl}      671.5u {vddl}
-+   671.505u      0        672u      0    672.005u {vddl}      672.5u {vddl}
-+   672.505u      0     1691.5u      0   1691.505u {vddl}       1692u {vddl}
-+  1692.005u      0     1692.5u      0   1692.505u {vddl}       1693u {vddl}
-+  1693.005u      0     1693.5u      0   1693.505u {vddl}       1694u {vddl}
-+  1694.005u      0     1694.5u      0   1694.505u {vddl}       1695u {vddl}
-+  1695.005u      0     1695.5u      0   1695.505u {vddl}       1696u {vddl}
-+  1696.005u      0     1696.5u      0   1696.505u {vddl}       1697u {vddl}
-+  1697.005u      0     1697.5u      0   1697.505u {vddl}       1698u {vddl}
-+  1698.005u      0     1698.5u      0   1698.505u {vddl}       1699u {vddl}
-+  1699.005u      0     1699.5u      0   1699.505u {vddl}       1700u {vddl}
-+  1700.005u      0     1700.5u      0   1700.505u {vddl}       1701u {vddl}
-+  1701.005u      0     1701.5u      0   1701.505u {vddl}       1702u {vddl}
-+  1702.005u      0     1702.5u      0   1702.505u {vddl}       1703u {vddl}
-+  1703.005u      0     1703.5u      0   1703.505u {vddl}       1704u {vddl}
-+  1704.005u      0     1704.5u      0   1704.505u {vddl}       1705u {vddl}
-+  1705.005u      0     1705.5u      0   1705.505u {vddl}       1706u {vddl}
-+  1706.005u      0     1706.5u      0   1706.505u {vddl}       1707u {vddl}
-+  1707.005u      0     1707.5u      0   1707.505u {vddl}       1708u {vddl}
-+  1708.005u      0     1708.5u      0   1708.505u {vddl}       1709u {vddl}
-+  1709.005u      0     1709.5u      0   1709.505u {vddl}       1710u {vddl}
-+  1710.005u      0     1710.5u      0   1710.505u {vddl}       1711u {vddl}
-+  1711.005u      0     1711.5u      0   1711.505u {vddl}       1712u {vddl}
-+  1712.005u      0     1712.5u      0   1712.505u {vddl}       1713u {vddl}
-+  1713.005u      0     1713.5u      0   1713.505u {vddl}       1714u {vddl}
-+  1714.005u      0     1714.5u      0   1714.505u {vddl}       1715u {vddl}
-+  1715.005u      0     1715.5u      0   1715.505u {vddl}       1716u {vddl}
-+  1716.005u      0     1716.5u      0   1716.505u {vddl}       1717u {vddl}
-+  1717.005u      0     1717.5u      0   1717.505u {vddl}       1718u {vddl}
-+  1718.005u      0
++         0u      0        417u      0    417.005u {vddl}      417.5u {vddl}
++   417.505u      0        418u      0    418.005u {vddl}      418.5u {vddl}
++   418.505u      0        419u      0    419.005u {vddl}      419.5u {vddl}
++   419.505u      0        420u      0    420.005u {vddl}      420.5u {vddl}
++   420.505u      0        421u      0    421.005u {vddl}      421.5u {vddl}
++   421.505u      0        422u      0    422.005u {vddl}      422.5u {vddl}
++   422.505u      0        423u      0    423.005u {vddl}      423.5u {vddl}
++   423.505u      0        424u      0    424.005u {vddl}      424.5u {vddl}
++   424.505u      0        425u      0    425.005u {vddl}      425.5u {vddl}
++   425.505u      0        426u      0    426.005u {vddl}      426.5u {vddl}
++   426.505u      0        427u      0    427.005u {vddl}      427.5u {vddl}
++   427.505u      0        428u      0    428.005u {vddl}      428.5u {vddl}
++   428.505u      0        429u      0    429.005u {vddl}      429.5u {vddl}
++   429.505u      0        430u      0    430.005u {vddl}      430.5u {vddl}
++   430.505u      0        431u      0    431.005u {vddl}      431.5u {vddl}
++   431.505u      0        432u      0    432.005u {vddl}      432.5u {vddl}
++   432.505u      0        433u      0    433.005u {vddl}      433.5u {vddl}
++   433.505u      0        434u      0    434.005u {vddl}      434.5u {vddl}
++   434.505u      0        435u      0    435.005u {vddl}      435.5u {vddl}
++   435.505u      0        436u      0    436.005u {vddl}      436.5u {vddl}
++   436.505u      0        437u      0    437.005u {vddl}      437.5u {vddl}
++   437.505u      0        438u      0    438.005u {vddl}      438.5u {vddl}
++   438.505u      0        439u      0    439.005u {vddl}      439.5u {vddl}
++   439.505u      0        440u      0    440.005u {vddl}      440.5u {vddl}
++   440.505u      0        441u      0    441.005u {vddl}      441.5u {vddl}
++   441.505u      0        442u      0    442.005u {vddl}      442.5u {vddl}
++   442.505u      0        443u      0    443.005u {vddl}      443.5u {vddl}
++   443.505u      0     1462.5u      0   1462.505u {vddl}       1463u {vddl}
++  1463.005u      0     1463.5u      0   1463.505u {vddl}       1464u {vddl}
++  1464.005u      0     1464.5u      0   1464.505u {vddl}       1465u {vddl}
++  1465.005u      0     1465.5u      0   1465.505u {vddl}       1466u {vddl}
++  1466.005u      0     1466.5u      0   1466.505u {vddl}       1467u {vddl}
++  1467.005u      0     1467.5u      0   1467.505u {vddl}       1468u {vddl}
++  1468.005u      0     1468.5u      0   1468.505u {vddl}       1469u {vddl}
++  1469.005u      0     1469.5u      0   1469.505u {vddl}       1470u {vddl}
++  1470.005u      0     1470.5u      0   1470.505u {vddl}       1471u {vddl}
++  1471.005u      0     1471.5u      0   1471.505u {vddl}       1472u {vddl}
++  1472.005u      0     1472.5u      0   1472.505u {vddl}       1473u {vddl}
++  1473.005u      0     1473.5u      0   1473.505u {vddl}       1474u {vddl}
++  1474.005u      0     1474.5u      0   1474.505u {vddl}       1475u {vddl}
++  1475.005u      0     1475.5u      0   1475.505u {vddl}       1476u {vddl}
++  1476.005u      0     1476.5u      0   1476.505u {vddl}       1477u {vddl}
++  1477.005u      0     1477.5u      0   1477.505u {vddl}       1478u {vddl}
++  1478.005u      0     1478.5u      0   1478.505u {vddl}       1479u {vddl}
++  1479.005u      0     1479.5u      0   1479.505u {vddl}       1480u {vddl}
++  1480.005u      0     1480.5u      0   1480.505u {vddl}       1481u {vddl}
++  1481.005u      0     1481.5u      0   1481.505u {vddl}       1482u {vddl}
++  1482.005u      0     1482.5u      0   1482.505u {vddl}       1483u {vddl}
++  1483.005u      0     1483.5u      0   1483.505u {vddl}       1484u {vddl}
++  1484.005u      0     1484.5u      0   1484.505u {vddl}       1485u {vddl}
++  1485.005u      0     1485.5u      0   1485.505u {vddl}       1486u {vddl}
++  1486.005u      0     1486.5u      0   1486.505u {vddl}       1487u {vddl}
++  1487.005u      0     1487.5u      0   1487.505u {vddl}       1488u {vddl}
++  1488.005u      0     1488.5u      0   1488.505u {vddl}       1489u {vddl}
++  1489.005u      0     1512.5u      0   1512.505u {vddl}       1513u {vddl}
++  1513.005u      0     1513.5u      0   1513.505u {vddl}       1514u {vddl}
++  1514.005u      0     1514.5u      0   1514.505u {vddl}       1515u {vddl}
++  1515.005u      0     1515.5u      0   1515.505u {vddl}       1516u {vddl}
++  1516.005u      0     1516.5u      0   1516.505u {vddl}       1517u {vddl}
++  1517.005u      0     1517.5u      0   1517.505u {vddl}       1518u {vddl}
++  1518.005u      0     1518.5u      0   1518.505u {vddl}       1519u {vddl}
++  1519.005u      0     1519.5u      0   1519.505u {vddl}       1520u {vddl}
++  1520.005u      0     1520.5u      0   1520.505u {vddl}       1521u {vddl}
++  1521.005u      0     1521.5u      0   1521.505u {vddl}       1522u {vddl}
++  1522.005u      0     1522.5u      0   1522.505u {vddl}       1523u {vddl}
++  1523.005u      0     1523.5u      0   1523.505u {vddl}       1524u {vddl}
++  1524.005u      0     1524.5u      0   1524.505u {vddl}       1525u {vddl}
++  1525.005u      0     1525.5u      0   1525.505u {vddl}       1526u {vddl}
++  1526.005u      0     1526.5u      0   1526.505u {vddl}       1527u {vddl}
++  1527.005u      0     1527.5u      0   1527.505u {vddl}       1528u {vddl}
++  1528.005u      0     1528.5u      0   1528.505u {vddl}       1529u {vddl}
++  1529.005u      0     1529.5u      0   1529.505u {vddl}       1530u {vddl}
++  1530.005u      0     1530.5u      0   1530.505u {vddl}       1531u {vddl}
++  1531.005u      0     1531.5u      0   1531.505u {vddl}       1532u {vddl}
++  1532.005u      0     1532.5u      0   1532.505u {vddl}       1533u {vddl}
++  1533.005u      0     1533.5u      0   1533.505u {vddl}       1534u {vddl}
++  1534.005u      0     1534.5u      0   1534.505u {vddl}       1535u {vddl}
++  1535.005u      0     1535.5u      0   1535.505u {vddl}       1536u {vddl}
++  1536.005u      0     1536.5u      0   1536.505u {vddl}       1537u {vddl}
++  1537.005u      0     1537.5u      0   1537.505u {vddl}       1538u {vddl}
++  1538.005u      0     1538.5u      0   1538.505u {vddl}       1539u {vddl}
++  1539.005u      0       1758u      0   1758.005u {vddl}     1758.5u {vddl}
++  1758.505u      0       1759u      0   1759.005u {vddl}     1759.5u {vddl}
++  1759.505u      0       1760u      0   1760.005u {vddl}     1760.5u {vddl}
++  1760.505u      0       1761u      0   1761.005u {vddl}     1761.5u {vddl}
++  1761.505u      0       1762u      0   1762.005u {vddl}     1762.5u {vddl}
++  1762.505u      0       1763u      0   1763.005u {vddl}     1763.5u {vddl}
++  1763.505u      0       1764u      0   1764.005u {vddl}     1764.5u {vddl}
++  1764.505u      0       1765u      0   1765.005u {vddl}     1765.5u {vddl}
++  1765.505u      0       1766u      0   1766.005u {vddl}     1766.5u {vddl}
++  1766.505u      0       1767u      0   1767.005u {vddl}     1767.5u {vddl}
++  1767.505u      0       1768u      0   1768.005u {vddl}     1768.5u {vddl}
++  1768.505u      0       1769u      0   1769.005u {vddl}     1769.5u {vddl}
++  1769.505u      0       1770u      0   1770.005u {vddl}     1770.5u {vddl}
++  1770.505u      0       1771u      0   1771.005u {vddl}     1771.5u {vddl}
++  1771.505u      0       1772u      0   1772.005u {vddl}     1772.5u {vddl}
++  1772.505u      0       1773u      0   1773.005u {vddl}     1773.5u {vddl}
++  1773.505u      0       1774u      0   1774.005u {vddl}     1774.5u {vddl}
++  1774.505u      0       1775u      0   1775.005u {vddl}     1775.5u {vddl}
++  1775.505u      0       1776u      0   1776.005u {vddl}     1776.5u {vddl}
++  1776.505u      0       1777u      0   1777.005u {vddl}     1777.5u {vddl}
++  1777.505u      0       1778u      0   1778.005u {vddl}     1778.5u {vddl}
++  1778.505u      0       1779u      0   1779.005u {vddl}     1779.5u {vddl}
++  1779.505u      0       1780u      0   1780.005u {vddl}     1780.5u {vddl}
++  1780.505u      0       1781u      0   1781.005u {vddl}     1781.5u {vddl}
++  1781.505u      0       1782u      0   1782.005u {vddl}     1782.5u {vddl}
++  1782.505u      0       1783u      0   1783.005u {vddl}     1783.5u {vddl}
++  1783.505u      0       1784u      0   1784.005u {vddl}     1784.5u {vddl}
++  1784.505u      0       1813u      0   1813.005u {vddl}     1813.5u {vddl}
++  1813.505u      0       1814u      0   1814.005u {vddl}     1814.5u {vddl}
++  1814.505u      0       1815u      0   1815.005u {vddl}     1815.5u {vddl}
++  1815.505u      0       1816u      0   1816.005u {vddl}     1816.5u {vddl}
++  1816.505u      0       1817u      0   1817.005u {vddl}     1817.5u {vddl}
++  1817.505u      0       1818u      0   1818.005u {vddl}     1818.5u {vddl}
++  1818.505u      0       1819u      0   1819.005u {vddl}     1819.5u {vddl}
++  1819.505u      0       1820u      0   1820.005u {vddl}     1820.5u {vddl}
++  1820.505u      0       1821u      0   1821.005u {vddl}     1821.5u {vddl}
++  1821.505u      0       1822u      0   1822.005u {vddl}     1822.5u {vddl}
++  1822.505u      0       1823u      0   1823.005u {vddl}     1823.5u {vddl}
++  1823.505u      0       1824u      0   1824.005u {vddl}     1824.5u {vddl}
++  1824.505u      0       1825u      0   1825.005u {vddl}     1825.5u {vddl}
++  1825.505u      0       1826u      0   1826.005u {vddl}     1826.5u {vddl}
++  1826.505u      0       1827u      0   1827.005u {vddl}     1827.5u {vddl}
++  1827.505u      0       1828u      0   1828.005u {vddl}     1828.5u {vddl}
++  1828.505u      0       1829u      0   1829.005u {vddl}     1829.5u {vddl}
++  1829.505u      0       1830u      0   1830.005u {vddl}     1830.5u {vddl}
++  1830.505u      0       1831u      0   1831.005u {vddl}     1831.5u {vddl}
++  1831.505u      0       1832u      0   1832.005u {vddl}     1832.5u {vddl}
++  1832.505u      0       1833u      0   1833.005u {vddl}     1833.5u {vddl}
++  1833.505u      0       1834u      0   1834.005u {vddl}     1834.5u {vddl}
++  1834.505u      0       1835u      0   1835.005u {vddl}     1835.5u {vddl}
++  1835.505u      0       1836u      0   1836.005u {vddl}     1836.5u {vddl}
++  1836.505u      0       1837u      0   1837.005u {vddl}     1837.5u {vddl}
++  1837.505u      0       1838u      0   1838.005u {vddl}     1838.5u {vddl}
++  1838.505u      0       1839u      0   1839.005u {vddl}     1839.5u {vddl}
++  1839.505u      0     2058.5u      0   2058.505u {vddl}       2059u {vddl}
++  2059.005u      0     2059.5u      0   2059.505u {vddl}       2060u {vddl}
++  2060.005u      0     2060.5u      0   2060.505u {vddl}       2061u {vddl}
++  2061.005u      0     2061.5u      0   2061.505u {vddl}       2062u {vddl}
++  2062.005u      0     2062.5u      0   2062.505u {vddl}       2063u {vddl}
++  2063.005u      0     2063.5u      0   2063.505u {vddl}       2064u {vddl}
++  2064.005u      0     2064.5u      0   2064.505u {vddl}       2065u {vddl}
++  2065.005u      0     2065.5u      0   2065.505u {vddl}       2066u {vddl}
++  2066.005u      0     2066.5u      0   2066.505u {vddl}       2067u {vddl}
++  2067.005u      0     2067.5u      0   2067.505u {vddl}       2068u {vddl}
++  2068.005u      0     2068.5u      0   2068.505u {vddl}       2069u {vddl}
++  2069.005u      0     2069.5u      0   2069.505u {vddl}       2070u {vddl}
++  2070.005u      0     2070.5u      0   2070.505u {vddl}       2071u {vddl}
++  2071.005u      0     2071.5u      0   2071.505u {vddl}       2072u {vddl}
++  2072.005u      0     2072.5u      0   2072.505u {vddl}       2073u {vddl}
++  2073.005u      0     2073.5u      0   2073.505u {vddl}       2074u {vddl}
++  2074.005u      0     2074.5u      0   2074.505u {vddl}       2075u {vddl}
++  2075.005u      0     2075.5u      0   2075.505u {vddl}       2076u {vddl}
++  2076.005u      0     2076.5u      0   2076.505u {vddl}       2077u {vddl}
++  2077.005u      0     2077.5u      0   2077.505u {vddl}       2078u {vddl}
++  2078.005u      0     2078.5u      0   2078.505u {vddl}       2079u {vddl}
++  2079.005u      0     2079.5u      0   2079.505u {vddl}       2080u {vddl}
++  2080.005u      0     2080.5u      0   2080.505u {vddl}       2081u {vddl}
++  2081.005u      0     2081.5u      0   2081.505u {vddl}       2082u {vddl}
++  2082.005u      0     2082.5u      0   2082.505u {vddl}       2083u {vddl}
++  2083.005u      0     2083.5u      0   2083.505u {vddl}       2084u {vddl}
++  2084.005u      0     2084.5u      0   2084.505u {vddl}       2085u {vddl}
++  2085.005u      0     2109.5u      0   2109.505u {vddl}       2110u {vddl}
++  2110.005u      0     2110.5u      0   2110.505u {vddl}       2111u {vddl}
++  2111.005u      0     2111.5u      0   2111.505u {vddl}       2112u {vddl}
++  2112.005u      0     2112.5u      0   2112.505u {vddl}       2113u {vddl}
++  2113.005u      0     2113.5u      0   2113.505u {vddl}       2114u {vddl}
++  2114.005u      0     2114.5u      0   2114.505u {vddl}       2115u {vddl}
++  2115.005u      0     2115.5u      0   2115.505u {vddl}       2116u {vddl}
++  2116.005u      0     2116.5u      0   2116.505u {vddl}       2117u {vddl}
++  2117.005u      0     2117.5u      0   2117.505u {vddl}       2118u {vddl}
++  2118.005u      0     2118.5u      0   2118.505u {vddl}       2119u {vddl}
++  2119.005u      0     2119.5u      0   2119.505u {vddl}       2120u {vddl}
++  2120.005u      0     2120.5u      0   2120.505u {vddl}       2121u {vddl}
++  2121.005u      0     2121.5u      0   2121.505u {vddl}       2122u {vddl}
++  2122.005u      0     2122.5u      0   2122.505u {vddl}       2123u {vddl}
++  2123.005u      0     2123.5u      0   2123.505u {vddl}       2124u {vddl}
++  2124.005u      0     2124.5u      0   2124.505u {vddl}       2125u {vddl}
++  2125.005u      0     2125.5u      0   2125.505u {vddl}       2126u {vddl}
++  2126.005u      0     2126.5u      0   2126.505u {vddl}       2127u {vddl}
++  2127.005u      0     2127.5u      0   2127.505u {vddl}       2128u {vddl}
++  2128.005u      0     2128.5u      0   2128.505u {vddl}       2129u {vddl}
++  2129.005u      0     2129.5u      0   2129.505u {vddl}       2130u {vddl}
++  2130.005u      0     2130.5u      0   2130.505u {vddl}       2131u {vddl}
++  2131.005u      0     2131.5u      0   2131.505u {vddl}       2132u {vddl}
++  2132.005u      0     2132.5u      0   2132.505u {vddl}       2133u {vddl}
++  2133.005u      0     2133.5u      0   2133.505u {vddl}       2134u {vddl}
++  2134.005u      0     2134.5u      0   2134.505u {vddl}       2135u {vddl}
++  2135.005u      0     2135.5u      0   2135.505u {vddl}       2136u {vddl}
++  2136.005u      0
 + )
 
 vtm_sdi  tm_sdi_drive  0  pwl(
-+         0u      0        401u      0    401.005u {vddl}        402u {vddl}
-+   402.005u      0        403u      0    403.005u {vddl}        405u {vddl}
-+   405.005u      0        406u      0    406.005u {vddl}        407u {vddl}
-+   407.005u      0        410u      0    410.005u {vddl}        414u {vddl}
-+   414.005u      0        419u      0    419.005u {vddl}        420u {vddl}
-+   420.005u      0      646.5u      0    646.505u {vddl}      647.5u {vddl}
-+   647.505u      0      648.5u      0    648.505u {vddl}      650.5u {vddl}
-+   650.505u      0      651.5u      0    651.505u {vddl}      652.5u {vddl}
-+   652.505u      0      655.5u      0    655.505u {vddl}      659.5u {vddl}
-+   659.505u      0      663.5u      0    663.505u {vddl}      664.5u {vddl}
-+   664.505u      0       1692u      0   1692.005u {vddl}       1693u {vddl}
-+  1693.005u      0       1694u      0   1694.005u {vddl}       1696u {vddl}
-+  1696.005u      0       1697u      0   1697.005u {vddl}       1698u {vddl}
-+  1698.005u      0       1701u      0   1701.005u {vddl}       1705u {vddl}
-+  1705.005u      0       1709u      0   1709.005u {vddl}       1711u {vddl}
-+  1711.005u      0
++         0u      0      417.5u      0    417.505u {vddl}      418.5u {vddl}
++   418.505u      0      419.5u      0    419.505u {vddl}      421.5u {vddl}
++   421.505u      0      422.5u      0    422.505u {vddl}      423.5u {vddl}
++   423.505u      0      426.5u      0    426.505u {vddl}      430.5u {vddl}
++   430.505u      0      434.5u      0    434.505u {vddl}      435.5u {vddl}
++   435.505u      0       1463u      0   1463.005u {vddl}       1464u {vddl}
++  1464.005u      0       1465u      0   1465.005u {vddl}       1467u {vddl}
++  1467.005u      0       1468u      0   1468.005u {vddl}       1469u {vddl}
++  1469.005u      0       1472u      0   1472.005u {vddl}       1476u {vddl}
++  1476.005u      0       1513u      0   1513.005u {vddl}       1514u {vddl}
++  1514.005u      0       1515u      0   1515.005u {vddl}       1517u {vddl}
++  1517.005u      0       1518u      0   1518.005u {vddl}       1519u {vddl}
++  1519.005u      0       1522u      0   1522.005u {vddl}       1526u {vddl}
++  1526.005u      0       1531u      0   1531.005u {vddl}       1532u {vddl}
++  1532.005u      0     1758.5u      0   1758.505u {vddl}     1759.5u {vddl}
++  1759.505u      0     1760.5u      0   1760.505u {vddl}     1762.5u {vddl}
++  1762.505u      0     1763.5u      0   1763.505u {vddl}     1764.5u {vddl}
++  1764.505u      0     1767.5u      0   1767.505u {vddl}     1771.5u {vddl}
++  1771.505u      0     1813.5u      0   1813.505u {vddl}     1814.5u {vddl}
++  1814.505u      0     1815.5u      0   1815.505u {vddl}     1817.5u {vddl}
++  1817.505u      0     1818.5u      0   1818.505u {vddl}     1819.5u {vddl}
++  1819.505u      0     1822.5u      0   1822.505u {vddl}     1826.5u {vddl}
++  1826.505u      0     1830.5u      0   1830.505u {vddl}     1831.5u {vddl}
++  1831.505u      0       2059u      0   2059.005u {vddl}       2060u {vddl}
++  2060.005u      0       2061u      0   2061.005u {vddl}       2063u {vddl}
++  2063.005u      0       2064u      0   2064.005u {vddl}       2065u {vddl}
++  2065.005u      0       2068u      0   2068.005u {vddl}       2072u {vddl}
++  2072.005u      0       2110u      0   2110.005u {vddl}       2111u {vddl}
++  2111.005u      0       2112u      0   2112.005u {vddl}       2114u {vddl}
++  2114.005u      0       2115u      0   2115.005u {vddl}       2116u {vddl}
++  2116.005u      0       2119u      0   2119.005u {vddl}       2123u {vddl}
++  2123.005u      0       2127u      0   2127.005u {vddl}       2129u {vddl}
++  2129.005u      0
 + )
 
 vtm_rst_n  tm_rst_n_drive  0  pwl(
-+         0u      0         60u      0     60.005u {vddl}     1836.5u {vddl}
-+  1836.505u      0
++         0u      0         60u      0     60.005u {vddl}     2254.5u {vddl}
++  2254.505u      0
 + )
 
 * tester output resistance
 rtm_sck    tm_sck_drive    tm_sck    100
 rtm_sdi    tm_sdi_drive    tm_sdi    100
 rtm_rst_n  tm_rst_n_drive  tm_rst_n  100
+
+* ----------------------------------------------------------------------------
+* Test pin relays and track-and-hold, 0 to 1 V control
+* ----------------------------------------------------------------------------
+vrelay_pre  relay_pre  0  pwl(
++         0u      0        390u      0    390.005u      1        410u      1
++   410.005u      0       1786u      0   1786.005u      1       1806u      1
++  1806.005u      0
++ )
+
+vrelay_force  relay_force  0  pwl(
++         0u      0     2131.5u      0   2131.505u      1     2264.5u      1
++  2264.505u      0
++ )
+
+vtrack  track  0  pwl(
++         0u      0        375u      0    375.005u      1        380u      1
++   380.005u      0
++ )
 
 * ----------------------------------------------------------------------------
 * Controller, co-simulated by Verilator
