@@ -54,18 +54,17 @@ save v(vref) v(vdda) v(vddl) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(
 + v(xdut.vbe) v(xdut.vref_raw) v(xdut.xtestmux.rep_out) v(xdut.xtestmux.vbe_copy)
 + v(xdut.xtestmux.en_vbe) v(xdut.xtestmux.en_vref) v(xdut.xtestmux.en_vref_n) v(xdut.xtestmux.en_iref)
 + v(sel_vbe) v(sel_vref) v(sel_iref) i(vdda_src) i(vforce) i(vload0) i(vload1) i(vload2) i(vload3)
-+ @m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xnr3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xnr4.msky130_fd_pr__nfet_g5v0d10v5[id]
+.include bench/probe_save.inc
 .include bench/restore_top.inc
 
 * Start from zero and reach the state through the supply ramp: the
 * operating point of the res_xhigh_po chains can be false.
 tran 0.2u $&t_stop 0 2u uic
 
-* core branch current, the four R1-side NMOS drain currents; the body
-* current of a res_xhigh_po B source reads without its restored TC
-let icore_all  = @m.xdut.xcore.xnr1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr2.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ + @m.xdut.xcore.xnr3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xnr4.msky130_fd_pr__nfet_g5v0d10v5[id]
+* core branch current, the four R1-side NMOS drain currents of the drawn
+* core; the body current of a res_xhigh_po B source reads without its
+* restored TC
+.include bench/probe_core.inc
 
 * waveforms around the mode changes, for inspection
 wrdata top_waves.csv v(vref) v(test) v(xdut.vref_raw) v(xdut.vpg) v(xdut.vpc) v(xdut.vng)
