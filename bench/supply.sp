@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------------
 * Supplies, ramp to 3.0 V then 0.1 V steps to 3.6 V
 * ----------------------------------------------------------------------------
-* Each step rises in 1 us and settles for 60 us, so every point is a settled
+* Each step rises in 1 us and settles for 120 us, so every point is a settled
 * state of the ramp transient.
-.param t_settle = 150u
-.param t_step   = 60u
+.param t_settle = 300u
+.param t_step   = 120u
 .csparam t_settle = {t_settle}
 .csparam t_step   = {t_step}
 vdda_src  vdda_s  0  pwl(0 0 10u 0 20u 3.0
