@@ -7,21 +7,23 @@
 .csparam xhigh_tc1 = {xhigh_tc1}
 
 * ----------------------------------------------------------------------------
-* Supplies, ramp to 3.0 V then 0.1 V steps to 3.6 V
+* Supplies, ramp to the corner's vdd, then 0.1 V steps from 3.0 to 3.6 V
 * ----------------------------------------------------------------------------
-* Each step rises in 1 us and settles for 120 us, so every point is a settled
-* state of the ramp transient.
+* The core starts at the corner's own supply. Each step rises in 1 us and
+* settles for 120 us, so every point is a settled state of the ramp
+* transient.
 .param t_settle = 300u
 .param t_step   = 120u
 .csparam t_settle = {t_settle}
 .csparam t_step   = {t_step}
-vdda_src  vdda_s  0  pwl(0 0 10u 0 20u 3.0
-+                        {t_settle}            3.0  {t_settle + 1u}            3.1
-+                        {t_settle + 1 * t_step} 3.1  {t_settle + 1 * t_step + 1u} 3.2
-+                        {t_settle + 2 * t_step} 3.2  {t_settle + 2 * t_step + 1u} 3.3
-+                        {t_settle + 3 * t_step} 3.3  {t_settle + 3 * t_step + 1u} 3.4
-+                        {t_settle + 4 * t_step} 3.4  {t_settle + 4 * t_step + 1u} 3.5
-+                        {t_settle + 5 * t_step} 3.5  {t_settle + 5 * t_step + 1u} 3.6)
+vdda_src  vdda_s  0  pwl(0 0 10u 0 20u {vdd}
++                        {t_settle}              {vdd}  {t_settle + 1u}              3.0
++                        {t_settle + 1 * t_step} 3.0    {t_settle + 1 * t_step + 1u} 3.1
++                        {t_settle + 2 * t_step} 3.1    {t_settle + 2 * t_step + 1u} 3.2
++                        {t_settle + 3 * t_step} 3.2    {t_settle + 3 * t_step + 1u} 3.3
++                        {t_settle + 4 * t_step} 3.3    {t_settle + 4 * t_step + 1u} 3.4
++                        {t_settle + 5 * t_step} 3.4    {t_settle + 5 * t_step + 1u} 3.5
++                        {t_settle + 6 * t_step} 3.5    {t_settle + 6 * t_step + 1u} 3.6)
 rdda      vdda_s  vdda  10
 vddl_src  vddl_s  0  pwl(0 0 10u 0 20u {vddl})
 rddl      vddl_s  vddl  10
@@ -69,7 +71,7 @@ set num_threads=1
 save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src) i(vid0) i(vid1)
 .include bench/restore_top.inc
 
-let t_stop = t_settle + 6 * t_step
+let t_stop = t_settle + 7 * t_step
 tran 0.5u $&t_stop 0 1u uic
 wrnodev settled_tran.ic
 
@@ -84,7 +86,7 @@ let vdda_high = 0
 set supply_good
 let step = 0
 while step le 6
-  let t_end = t_settle + step * t_step - 1u
+  let t_end = t_settle + (step + 1) * t_step - 1u
   if step = 6
     let t_end = t_stop
   end
