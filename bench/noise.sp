@@ -1,4 +1,5 @@
 * noise.sp  Pufref output noise at the vref pin, body noise restored
+
 .include circuit/pufref.sp
 .include bench/fixture.inc
 .include bench/loads.inc
@@ -16,23 +17,37 @@
 set num_threads=1
 .include bench/restore_top.inc
 
-* settled state from the supply ramp
+* ----------------------------------------------------------------------------
+* Settled state from the supply ramp
+* ----------------------------------------------------------------------------
 tran 0.5u 200u 0 2u uic
 meas tran vref_end avg v(vref) from=190u to=200u
+meas tran idd_avg avg i(vdda_src) from=190u to=200u
+let check_vref  = vref_end
+let check_idd   = -idd_avg
+let check_index = length(time) - 1
+.include bench/core_check.inc
+wrnodev settled_tran.ic
 set vref_settled = "$&vref_end"
 
-* The noise analysis takes a fresh operating point, which is held to the
-* ramp's settled VREF within 1 mV.
-op
-let check_vref  = v(vref)
-let check_idd   = -i(vdda_src)
-let check_index = -1
-.include bench/core_check.inc
+* ----------------------------------------------------------------------------
+* Operating point for the noise runs, by a transient from zero
+* ----------------------------------------------------------------------------
+let vdda_flat = v(vdda_s)[check_index]
+let vddl_flat = v(vddl_s)[check_index]
+alter @vdda_src[pwl] = [ 0 $&vdda_flat 1 $&vdda_flat ]
+alter @vth_src[pwl]  = [ 0 $&vdda_flat 1 $&vdda_flat ]
+alter @vddl_src[pwl] = [ 0 $&vddl_flat 1 $&vddl_flat ]
+.include bench/op_settled.inc
 let op_shift = abs(v(vref) - $vref_settled)
 if op_shift gt 1m
   echo "operating point differs from the settled transient by $&op_shift V"
   unset core_good
 end
+
+* ----------------------------------------------------------------------------
+* Output noise
+* ----------------------------------------------------------------------------
 .include bench/body_noise_set.inc
 
 * spot and band noise; each run makes a spectrum and an integral plot, and
