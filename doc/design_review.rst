@@ -30,10 +30,11 @@ ss_cold and ff_hot on the schematic, and the pytest tests in ``tests/``.
    * - N2
      - The R1-side NMOS drain follows vdda, so its Early voltage sets PSRR
      - moderate
-     - Pair at L = 10 um; PSRR reads 49.3 dB at ss_cold. The supply sweep at
-       ff_hot that shows VA of 50 V is not built yet and is listed in
-       ``signoff/pending``
-     - psrr row at every corner
+     - Pair at L = 10 um. A replica of the pair at the core's bias reads an
+       Early voltage of 68 V at ss_cold, 98 V at tt and 138 V at ff_hot,
+       lowest at the cold corner and not at ff_hot
+     - n2_early_voltage and n2_vref_supply_gain rows, supply bench, at every
+       corner; psrr row
    * - N3
      - The 1 Gohm tester on the 1.2 Mohm VREF_RAW node moves it by 1.4 to
        1.9 mV and needs 0.4 to 0.6 ms to settle
@@ -118,9 +119,131 @@ ss_cold and ff_hot on the schematic, and the pytest tests in ``tests/``.
      - tests/test_restore_tc.py compares the restored body with the kit's
        formula at -40, 27 and 125 C for each corner
 
-2 Findings left open
+2 Review of the first cut
+=========================
+
+The whole first circuit was read again as netlists and waveforms at tt,
+ss_cold and ff_hot. Its findings, their fixes and the runs that cover them
+are listed in the table below. Run R2 is ``make test`` on the extracted core,
+as described in section 6 of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A few mismatch draws at tt started their ramp transient from a false
+       operating point of the res_xhigh_po bodies, with the R2 chain's inner
+       nodes between -695 and +63 V and VREF at 3 mV, and kept it. Others,
+       and the DC temperature sweep at a crossing, stopped with "out of range
+       for ^" in a body
+     - serious
+     - Every transient starts from zero (``uic``) and reaches its state
+       through the supply ramp. AC and noise runs take their operating point
+       from a transient from zero with the supplies held flat, and it must
+       lie within 1 mV of the settled ramp. The TC curve is one settled ramp
+       transient per temperature. ``measure/settled.py`` checks every saved
+       node against the rails
+     - every bench of run R2; ``make mismatch-300`` (datasheet section 3.3);
+       ``make crossings`` (``doc/crossings.rst``)
+   * - C2
+     - Entering VBE mode took VREF from 1.209 V to 0.64 V for about 70 us.
+       Entering current mode moved it by +30 mV and leaving it at reset by
+       -31 mV
+     - serious
+     - VBE is read from an always-on replica diode at the output branch's
+       current density, the replica of I0 is steered into a dummy load
+       rather than switched, and the VREF_RAW gate ramps slowly. The tester
+       rules of datasheet section 4.3 hold the rest
+     - rows vbe_entry, vbe_exit, vref_entry, vref_exit, iref_entry and
+       iref_exit of the top bench, at most 1 %. The largest in run R2 is
+       0.40 % on entering VREF_RAW mode at ss_cold, with the pin pre-driven
+       4 mV low
+   * - C3
+     - The core-on guard's vdda window of 2 to 8 uA sat 5 % above the
+       healthy 7.62 uA at ff_hot
+     - moderate
+     - The window is now derived from the design at each corner and
+       temperature. The expected current scales with absolute temperature
+       and inversely with the R1 body at the corner's sheet resistance and
+       restored TC, and the window is a factor of 3 each way. The core bench
+       derives its window from its own three blocks in the same way
+     - every bench of run R2 and of the crossings
+   * - C4
+     - The output noise was not stated, and the kit's B source makes no
+       thermal noise for the resistor bodies
+     - moderate
+     - The noise bench adds a noise current of 4kT/R across every body, with
+       R from the corner's sheet resistance, listed from the extracted core
+       by ``bench/make_body_noise.py``
+     - noise bench at tt, ss_cold and ff_hot (datasheet section 3.4)
+
+3 Review of the test multiplexer
+================================
+
+The new test multiplexer was reviewed before its top bench was extended,
+from the specification, the plan and the multiplexer's netlist alone. The
+findings and their fixes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - After mode 2 is left, the slow VREF_RAW gate still conducts for
+       several microseconds. A tester that forces the pin for current mode
+       in that time reaches VREF_RAW through the closing gate and moves VREF
+       by 17 % or more
+     - serious
+     - The gate now closes three times faster than it opens (4.2 to 9.1 us
+       in run R2). An interlock keeps the VBE and current gates off until
+       the VREF_RAW gate is nearly off, but it cannot keep the tester's own
+       drive off VREF_RAW. The tester therefore leaves the pin alone and
+       sends no mode other than 0 for 50 us after leaving mode 2
+     - top bench, which enters VBE mode and starts the 1.0 V force exactly
+       50 us after leaving mode 2; vbe_entry and iref_entry rows
+   * - M2
+     - The pre-drive to 1.2 V from 1 us after the decoding edge, released
+       at once, assumed a tester of unstated accuracy and speed. A pre-drive
+       a few millivolts off the node lands on the 1.2 Mohm VREF_RAW node as
+       the gate opens
+     - moderate
+     - The pin is pre-driven in mode 0 through a relay, to VREF as read on
+       the vref pin within 4 mV, and released at most 30 us before the
+       mode 2 decoding edge. The bench's tester uses the worst allowed
+       level, 4 mV low, the side to which the 1 Gohm load already pulls
+     - vref_entry row and readback_vref row
+   * - M3
+     - The core-on guard's fixed window sat close to the healthy current
+       at ff_hot once the replicas were always on
+     - minor
+     - Closed with C3
+     - every bench of run R2
+
+The same review checked the following and found them to hold: every level
+shifter at ss_cold with 1.62 V on vddl, the power-up presets on a vdda ramp
+with no bias, the release of a latched shifter when vddl is lost, the
+interlock on entry to mode 2, the gate leakage onto VREF_RAW (17 pA at
+ff_hot), the headroom of the replicas and the readbacks at 3 sigma. It also
+noted two effects that do no harm. During the 50 ns break of each flip the
+replica's output swings between about 1.5 and 2.6 V while its cascode keeps
+the units saturated. A pin left near 1 V by an earlier mode forward-biases
+the VBE replica for about a microsecond on entry, and that current goes to
+the substrate.
+
+4 Findings left open
 ====================
 
-The supply sweep of N2 and the logic-bench cases of L4 have no run yet. Both
-are in ``signoff/pending``. Every other finding is covered by a run that CI
-makes.
+The logic-bench cases of L4 have no run yet and are in ``signoff/pending``.
+Every other finding is covered by a run that CI makes, or by the runs of
+``make mismatch-300`` and ``make crossings``, which CI does not make.

@@ -2,9 +2,11 @@
 Pufref design failures
 =========================
 
-Each failure met while the schematic was brought up is listed below with its
-cause and its fix. Figures are from ``signoff sim`` runs of the bench named,
-on the schematic.
+Each failure met while the circuit was brought up and its core drawn is
+listed below with its cause and its fix. Figures up to section 4.1 are from
+``signoff sim`` runs of the bench named, on the schematic. Later figures are
+from the same kind of run with the core extracted, or from run R2 where it
+is named (datasheet section 6).
 
 1 Start-up
 ==========
@@ -120,3 +122,81 @@ latched on when vddl disappears, because nothing then holds the other latch
 node low. A weak pull-up on the complementary node, biased from vpg, was
 added. The gate drive falls below 40 uV within 0.5 ms of losing vddl in
 VREF_RAW mode (seq bench).
+
+4.2 Mode changes kicked VREF
+----------------------------
+
+The first multiplexer switched the core's VBE node onto the test pin and
+switched the replica of I0 at its drain. Entering VBE mode dumped the 50 pF
+pin at 0 V onto VBE, and VREF fell from 1.209 V to 0.64 V for about 70 us at
+tt. Entering current mode moved VREF by +30 mV and leaving it by -31 mV,
+because the replica's drain step reached vpg and vpc through the gate
+capacitance of its units. VBE is now read from an always-on replica diode,
+the replica of I0 is steered into a dummy load near 1.0 V, and every device
+that switches takes its gate from a local bias off vng. The largest VREF
+excursion of a VBE or current mode change is now below 0.002 % (top bench,
+run R2).
+
+4.3 Charge of the VREF_RAW gate
+-------------------------------
+
+A transmission gate switched in one step onto the 1.2 Mohm VREF_RAW node
+leaves its channel charge there, where it decays slowly. The gate pair is
+now driven by current-starved inverters that open it over 18 to 48 us, so
+the charge leaves through the conducting channel into the pin's 50 pF. The
+gate first closed as slowly as it opened. The review of the multiplexer
+(design review M1) found that a tester forcing the pin for current mode a
+few microseconds after leaving mode 2 would reach VREF_RAW through the
+closing gate and move VREF by 17 % or more. The sink of each driver is now
+three times its source, so the gate closes in 4.2 to 9.1 us, and the tester
+keeps the pin quiet for 50 us after mode 2.
+
+4.4 Pre-drive error
+-------------------
+
+A pre-drive of the pin to a fixed 1.2 V lands its difference from the
+actual VREF_RAW on the 1.2 Mohm node when the gate opens. The tester now
+pre-drives the pin in mode 0 to VREF as read on the vref pin within 4 mV,
+and the top bench applies the full 4 mV error on the side to which the
+1 Gohm load already pulls. VREF then moves by 0.40 % at most on entry
+(ss_cold, run R2).
+
+5 Drawn core
+============
+
+5.1 Restore lists on the extracted core
+---------------------------------------
+
+The lists that restore the body TC of the res_xhigh_po resistors named the
+schematic's instances, which the extracted core does not have. It names its
+devices after the drawing and nests each body one level deeper. The
+restore, body noise and probe lists are now written from the extracted
+netlist by ``make lists``, which every simulation target runs after the
+extraction, and ``tests/test_make_restore.py`` checks them on a schematic
+and on an extracted netlist.
+
+5.2 Core branch current probe
+-----------------------------
+
+The top bench read the core branch current from the drain currents of the
+schematic's R1-side NMOS devices, which the extracted core does not have.
+``bench/make_probes.py`` now finds those devices in the extracted netlist and
+writes the save and sum lines that the top bench includes.
+
+5.3 Core bench guard
+--------------------
+
+The core bench first refused a core drawing outside 1 to 8 uA for its three
+blocks. The healthy current is 1.34 uA at ss_cold, only 1.3 times the lower
+bound. The window is now derived like the whole circuit's, a factor of 3
+either side of the three blocks' 2.36 uA at tt scaled to the corner.
+
+5.4 Supply sweep not settled on the extracted core
+--------------------------------------------------
+
+The supply bench waited 150 us after the ramp and 60 us after each 0.1 V
+step. On the extracted core VREF still moved by 0.15 to 0.21 mV in 20 us at
+the first point (tt and ff_hot) and at every step at ss_cold, and the bench
+refused to print. The core now settles for 300 us and each step for 120 us.
+The bench also swept the supply without using the corner's own vdd, and now
+starts the core at that supply before it steps from 3.0 to 3.6 V.
