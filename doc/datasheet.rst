@@ -13,12 +13,13 @@ VT ln 24, and a two-stage Miller buffer drives it onto the vref pin. Four
 cascoded sinks deliver 4 I0 each. A serial test mode routes VBE, VREF_RAW or
 a replica of I0 to the test pin.
 
-Every figure in this datasheet comes from run R1, ``signoff run
-signoff/pufref.toml`` on 2026-12-25, on the schematic netlist with junction
-areas and estimated wire loads. No layout has been drawn or extracted yet.
-The corners are tt (3.3 V, 27 C), ss_cold (ss, high resistance and
-capacitance, 3.0 V, -40 C) and ff_hot (ff, low resistance and capacitance,
-3.6 V, 125 C).
+The core and output branch, the leaf pufref_core, are drawn in Magic and
+extracted. Every figure marked "extracted core" comes from a simulation in
+which pufref_core is the extracted layout and the start-up, cascode bias,
+buffer, sinks and test multiplexer are schematics with junction areas and
+estimated wire loads. The runs are named in section 7. The corners are tt
+(3.3 V, 27 C), ss_cold (ss, high resistance and capacitance, 3.0 V, -40 C)
+and ff_hot (ff, low resistance and capacitance, 3.6 V, 125 C).
 
 2 Pins
 ======
@@ -45,31 +46,64 @@ from vddl and takes tm_sck, tm_sdi and tm_rst_n from the tester.
 3 Electrical characteristics
 ============================
 
-The characteristics below are the results of run R1. The minimum and maximum
-are taken over the three corners unless the condition names one corner.
+3.1 Main figures
+----------------
+
+The characteristics below are the results of run R2 on the extracted core.
+The minimum and maximum are taken over the three corners unless the
+condition names one corner.
 
 ==============================  =======  =======  =======  ======  ==========================
 Parameter                       Min      Typ      Max      Unit    Condition
 ==============================  =======  =======  =======  ======  ==========================
 VREF                            1205.7   1208.9   1208.9   mV      lowest at ff_hot
 Temperature coefficient                  11.8     50       ppm/C   box method, -40 to 125 C, tt
-VREF sigma                               7.4      12       mV      30 fixed seeds, tt
-Supply current                           3.99     8        uA      tt, bias outputs excluded
-PSRR at 1 kHz                   49.3     52.0              dB      10 pF on vref
-Start-up to 1 %                          47.2     55.5     us      10 us supply ramp
-Buffer phase margin             70.8     76.3              deg     10 pF on vref
-Buffer unity-gain frequency     84       119      184      kHz     10 pF on vref
+VREF sigma                               7.06     12       mV      30 fixed seeds, tt
+Supply current                           4.88     8        uA      tt, bias outputs excluded
+PSRR at 1 kHz                   47.3     52.4              dB      10 pF on vref
+Supply gain at DC                        2.37     2.58     mV/V    3.0 to 3.6 V, settled
+Start-up to 1 %                          49.9     62.8     us      10 us supply ramp
+Buffer phase margin             71.1     81.6              deg     10 pF on vref
 Bias sink current               0.573    1.007    1.972    uA      pin at 1.5 V
-Bias sink change                         0.35     0.59     %       pin 0.5 to 2.5 V
-VBE readback error                       0.04     0.07     mV      1 Gohm and 50 pF tester
+Bias sink change                         0.33     0.61     %       pin 0.5 to 2.5 V
+VBE readback error                       0.04     0.065    mV      1 Gohm and 50 pF tester
 VREF_RAW readback error                  1.40     1.90     mV      1 Gohm and 50 pF tester
-Replica readback error                   0.37     0.66     %       pin forced to 1.0 V
+Replica readback error                   0.39     0.69     %       pin forced to 1.0 V
 VREF shift in test mode                  1.37     1.87     mV      stretch limit 0.5 mV, unmet
+VREF excursion on a mode change                   0.40     %       tester rules of section 4.3
 ==============================  =======  =======  =======  ======  ==========================
 
 The VREF_RAW node has an output resistance near 1.2 Mohm, so the 1 Gohm
 tester moves it by 1 to 2 mV. The buffered VREF follows it, which is why the
-shift in test mode misses its 0.5 mV stretch limit.
+shift in test mode misses its 0.5 mV stretch limit. The supply current at
+ff_hot is 9.4 uA, as every branch is PTAT and the resistors are low.
+
+3.2 Noise
+---------
+
+The output noise at the vref pin was taken by ``.noise`` on the extracted
+core, at an operating point held to the settled supply ramp. The kit's
+res_xhigh_po body is a B source with no noise of its own, so the bench adds
+a noise current of 4kT/R across each body. The figures are listed in the
+table below (run N1, section 7).
+
+========  ==================  ====================  ======================
+Corner    Spot at 1 kHz       0.1 to 10 Hz          10 Hz to 100 kHz
+========  ==================  ====================  ======================
+tt        1767 nV/rtHz        102.6 uV rms          191.5 uV rms
+ss_cold   1902 nV/rtHz        112.0 uV rms          196.1 uV rms
+ff_hot    1500 nV/rtHz        83.1 uV rms           174.9 uV rms
+========  ==================  ====================  ======================
+
+3.3 Mismatch over 300 seeds
+---------------------------
+
+MISMATCH300
+
+3.4 Crossings
+-------------
+
+CROSSINGS
 
 4 Operation
 ===========
@@ -81,9 +115,9 @@ The zero-current state of the core is a valid solution. The start-up copies
 the core current through its own vpc cascode into a sense diode, and while no
 current arrives it pulls vpg and vpc down. Its kick is a 1:10 mirror of a
 weak pull-up whose gate is on vnc, so it is strong only while the core is
-off. VREF reaches 1 % of its final value within 55.5 us of the start of a
-10 us ramp at every corner, and within 54 us from a dead start with the
-supplies already up.
+off. In run R2, VREF reaches 1 % of its final value within 62.8 us of the
+start of a 10 us ramp at every corner, and within 58.0 us from a dead start
+with the supplies already up.
 
 4.2 Bias outputs
 ----------------
@@ -102,33 +136,55 @@ on the decoding edge and the new one rises two edges later, so the tester
 gives at least three edges after each frame. tm_rst_n low returns to normal
 mode at once, without a clock.
 
-The modes are listed in the table below.
+VBE mode reads an always-on replica diode, fed by two core units through
+cascodes like the output branch's, so the pin's charge never reaches the
+core. The replica of I0 is always on and is steered into a dummy NMOS diode
+near 1.0 V outside current mode. The VREF_RAW gate is driven by
+current-starved inverters, which open it over 18 to 48 us and close it in
+4 to 9 us, so its channel charge leaves into the pin and not onto the
+1.2 Mohm VREF_RAW node.
 
-======  ============  ========================================================
-Mode    Select        Test pin
-======  ============  ========================================================
-0       none          open
-1       sel_vbe       VBE of the output diode, read after 0.2 ms
-2       sel_vref      VREF_RAW, pre-driven to 1.2 V, read after 1 ms
-3       sel_iref      replica of I0, with the pin forced to 1.0 V
-other   none          open
-======  ============  ========================================================
+The modes and the tester's duties are listed in the table below. The top
+bench keeps every spacing at its tightest allowed value.
+
+======  ============  ===================================  ==============================================
+Mode    Select        Test pin                             Tester
+======  ============  ===================================  ==============================================
+0       none          open                                 no pin action within 5 us of entering mode 0
+1       sel_vbe       VBE of the replica diode             read after 0.2 ms
+2       sel_vref      VREF_RAW                             pre-drive in mode 0, read after 1 ms, then
+                                                           50 us quiet
+3       sel_iref      replica of I0                        force 1.0 V from 1 us before the decoding
+                                                           edge until 10 us after the exit, read after
+                                                           0.1 ms
+other   none          open                                 none
+======  ============  ===================================  ==============================================
+
+Mode 2 needs a pre-drive. In mode 0 the tester connects the pin through a
+relay to a source set to VREF, as read on the vref pin, within 4 mV, for
+20 us, and opens the relay at most 30 us before the decoding edge of the
+mode 2 frame. The 1 Gohm load then lets the 50 pF pin droop by less than
+0.8 mV. After the frame that leaves mode 2, the tester leaves the pin alone
+and sends no mode other than 0 for 50 us, because the closing gate still
+conducts. With these rules VREF stays within 0.40 % of its settled value
+from each decoding edge, and from the reset, to the next reading, on
+entering and leaving every mode at every corner (run R2).
 
 4.4 Power sequencing
 --------------------
 
-Each level shifter is pulled weakly to its off side from vdda-domain biases,
-so the test pin stays open when vddl is absent, late or lost. In run R1 the
-largest gate drive was 0.41 V with vddl 1 ms late (ff_hot), below the 0.5 V
-project limit, and VREF moved by less than 0.02 mV while vddl was lost for
-1 ms. VREF recovered within 67 us of a brown-out to 1.0 V, and settled
-before the end of a 10 ms supply ramp.
+Each level shifter is pulled weakly to its off side from a local bias in the
+vdda domain, so the test pin stays open when vddl is absent, late or lost.
+In run R2 the largest gate drive was 0.39 V with vddl 1 ms late (tt), below
+the 0.5 V project limit, and VREF moved by less than 0.001 mV while vddl was
+lost for 1 ms. VREF recovered within 71.7 us of a brown-out to 1.0 V, and
+settled 7.9 ms into a 10 ms supply ramp.
 
 5 Typical curves
 ================
 
 The curves below were drawn by ``doc/make_plots.py`` from the run folders of
-run R1.
+run R2, on the extracted core.
 
 .. image:: vref_temperature.png
 
@@ -136,12 +192,44 @@ run R1.
 
 .. image:: psrr.png
 
-6 Verification status
+6 Layout
+========
+
+The drawn core is shown below. From left to right along the bottom are the
+NMOS pair (12 : 4, four mirrored rows with dummies), the R1 and R2 array (34
+units of one resistor, R1 interdigitated among R2, two dummies at each end)
+and the pnp array (Q1 at the centre of the eight Q2, a ring of dummies, Q3
+in a corner of the ring). The PMOS mirror and its cascodes (1 : 3 : 2) run
+along the top in a common-centroid row between dummy columns. Guard rings
+surround the pnp array and the NMOS pair. The picture is drawn by
+``doc/plot_layout.py`` from the GDS that ``make layout`` writes.
+
+.. image:: core_layout.png
+
+The core takes 192.4 by 71.1 um (13,686 um2). It has no DRC error in
+KLayout or Magic and matches its schematic in LVS. Its unbuffered reference,
+with the start-up and cascode bias on the schematic, reads 1208.9 mV at tt,
+1207.1 mV at ss_cold and 1205.7 mV at ff_hot (run R2, core bench).
+
+7 Verification status
 =====================
 
-Run R1 ended in SIGNOFF OPEN. Every row of the specification that has a bench
-is met on the schematic at each of its corners, except the stretch row on the
-test-mode shift. The real-number model, the controller's logic bench, its
-reset test and flow, the drawn and extracted core, and the crossings of slow
-and cold with fast and hot at low supply have not been run. They are listed
-in ``signoff/pending``.
+The runs named in this datasheet are listed in the table below.
+
+====  ======================================================================  ===============
+Run   Command                                                                 Netlist
+====  ======================================================================  ===============
+R2    RUNR2                                                                   extracted core
+N1    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 69fd80b  extracted core
+M1    MISMATCHRUN                                                             extracted core
+X1    CROSSRUN                                                                extracted core
+====  ======================================================================  ===============
+
+Run R2 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+whole circuit. Every binding row of the specification that has a bench is
+met on the extracted core at each of its corners, and so are the project
+rows on power sequencing, the supply sweep and the mode changes. The
+stretch row on the test-mode shift is unmet. The real-number model, the
+controller's logic bench, its reset test and flow, and the planted model
+and logic faults have not been built. They are listed in
+``signoff/pending``.
