@@ -183,7 +183,7 @@ as described in section 6 of the datasheet.
        by ``bench/make_body_noise.py``
      - noise bench at tt, ss_cold and ff_hot (datasheet section 3.4)
 
-signoff notes for the pm, psrr and noise benches that their operating point
+signoff notes for the pm and psrr benches that their operating point
 converged only by ngspice's transient fallback. That is the transient from
 zero which C1 asks for, and ``measure/settled.py`` checks its nodes against
 the rails and against the settled ramp after every such run.
