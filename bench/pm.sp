@@ -48,7 +48,7 @@ wrnodev settled_tran.ic
 set vref_settled = "$&vref_end"
 
 * ----------------------------------------------------------------------------
-* Operating point for the AC runs, by a transient from zero
+* Operating point for the AC runs, by a DC solve held to the settled state
 * ----------------------------------------------------------------------------
 let vdda_flat = v(vdda_s)[check_index]
 alter @vdda_src[pwl] = [ 0 $&vdda_flat 1 $&vdda_flat ]

@@ -23,7 +23,7 @@ wrnodev settled_tran.ic
 set vref_settled = "$&vref_end"
 
 * ----------------------------------------------------------------------------
-* Operating point for the AC run, by a transient from zero
+* Operating point for the AC run, by a DC solve held to the settled state
 * ----------------------------------------------------------------------------
 let vdda_flat = v(vdda_s)[check_index]
 let vddl_flat = v(vddl_s)[check_index]
