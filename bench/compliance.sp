@@ -25,6 +25,10 @@ vsweep  sweep   0  pwl(0 1.5 {t_hold} 1.5 {t_hold + 20u} 0.5 {t_hold + 220u} 2.5
 set num_threads=1
 .include bench/restore_top.inc
 
+* Integrate with gear, because trapezoidal 1 us steps made the pin current
+* alternate by 0.5 % from step to step at 3.6 V and -40 C, which is a
+* quarter of the row, while the pin voltage was held.
+option method=gear
 tran 0.5u 420u 0 1u uic
 wrnodev settled_tran.ic
 meas tran idd_avg avg i(vdda_src) from=190u to=200u
