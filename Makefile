@@ -97,14 +97,14 @@ mismatch-300:
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
 # The shortest bench of each block at the crossings of bench/crossings.toml:
-# startup and dead for the core and start-up, compliance for the cascode
-# bias and sinks, pm and psrr for the buffer, idd for the whole circuit, top
-# for the test mux.
+# core for the drawn core, startup and dead for the start-up, compliance for
+# the cascode bias and sinks, pm and psrr for the buffer, idd for the whole
+# circuit, top for the test mux.
 CROSSINGS_OUT := build/crossings
 .PHONY: crossings
 
 crossings: cosim lists
-	signoff sim bench/crossings.toml startup dead compliance pm psrr idd top -j 2 \
+	signoff sim bench/crossings.toml core startup dead compliance pm psrr idd top -j 2 \
 	    --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1; status=$$?; \
 	cat $(CROSSINGS_OUT).log; \
 	exit $$status
