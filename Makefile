@@ -104,7 +104,7 @@ CROSSINGS_OUT := build/crossings
 .PHONY: crossings
 
 crossings: cosim lists
-	signoff sim bench/crossings.toml core startup dead compliance pm psrr idd top -j 2 \
+	signoff sim bench/crossings.toml core startup dead compliance pm psrr idd top supply -j 2 \
 	    --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1; status=$$?; \
 	cat $(CROSSINGS_OUT).log; \
 	exit $$status
