@@ -38,9 +38,9 @@ C7     tt_3v6_cold                 tt       3.6 V  -40 C   typical    1.98 V  -2
 
 Every figure below comes from one run of ``make crossings`` on commit
 f08e6bf. The target builds the controller library, draws and
-extracts the core, remakes the restore, noise and probe lists, and then runs
+extracts the core, remakes the restore, noise and probe lists, and then ran
 ``signoff sim bench/crossings.toml core startup dead compliance pm psrr idd
-top -j 2``. The configuration bench/crossings.toml holds the crossings and
+top -j 2``. The target has since added the supply bench of section 3.8. The configuration bench/crossings.toml holds the crossings and
 the benches and no row. Its pufref_core cell is the extracted layout, the
 netlist that signoff extracts with Magic from build/layout/pufref_core.gds
 with parasitic capacitance and no resistance. The other blocks are the
@@ -212,6 +212,21 @@ selects_after_reset_v  -              uV    0.012   3.614   0.029   3.614   0.01
 vref_gate_close_us     -              us    9.1     4.7     5.8     7.1     5.8     5.9     8.1     -             no row
 =====================  =============  ====  ======  ======  ======  ======  ======  ======  ======  ============  ==============
 
+3.8 Supply sweep
+----------------
+
+The supply bench was added to the crossings after the run of section 2, once
+it started the core at the crossing's own supply. Its figures come from
+``signoff sim bench/crossings.toml supply -j 2`` on commit c139172, with the
+core extracted as above, and are listed in the table below.
+
+==================  ===================  ====  ======  ======  ======  ======  ======  ======  ======  =======  ======
+Figure              Row                  Unit  C1      C2      C3      C4      C5      C6      C7      Limit    Result
+==================  ===================  ====  ======  ======  ======  ======  ======  ======  ======  =======  ======
+early_v             n2_early_voltage     V     68.5    137.8   67.0    144.2   67.0    137.0   71.2    min 50   met
+vref_gain_mv_per_v  n2_vref_supply_gain  mV/V  2.58    2.28    2.54    2.21    2.54    2.28    2.51    max 10   met
+==================  ===================  ====  ======  ======  ======  ======  ======  ======  ======  =======  ======
+
 4 Findings
 ==========
 
@@ -219,6 +234,8 @@ Every row is met at every crossing, except the stretch row test_shift, which
 is unmet here as at the sign-off corners. No block needed a change to its
 circuit. The points below are what the crossings show beyond the rows.
 
+- The Early voltage of the R1-side NMOS is lowest cold, 67.0 V with low
+  passives at 3.6 V (C3, C5), and highest hot.
 - At 3.6 V and -40 C, VREF overshoots during start-up to 1.384 V (C3, C5) and
   1.348 V (tt, C7), about 27 us after the start of the ramp, and is within
   1 % by 50 to 53 us. No row holds the peak. At 3.0 V the peak is the final
@@ -238,9 +255,6 @@ circuit. The points below are what the crossings show beyond the rows.
 
 The following were not run at the crossings.
 
-- The supply bench (Early voltage of the R1-side NMOS and VREF supply gain).
-  It sweeps vdda over 3.0 to 3.6 V itself and never uses the corner's vdd,
-  and signoff refuses such a bench in a configuration without rows.
 - The power-sequencing bench seq, the longest of the block's benches, and
   the noise bench. Their blocks are covered by startup, dead and top.
 - The tc and mismatch benches, whose rows hold at typical only, and the
