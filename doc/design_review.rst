@@ -145,10 +145,11 @@ as described in section 6 of the datasheet.
      - serious
      - Every transient starts from zero (``uic``) and reaches its state
        through the supply ramp. AC and noise runs take their operating point
-       from a transient from zero with the supplies held flat, and it must
-       lie within 1 mV of the settled ramp. The TC curve is one settled ramp
-       transient per temperature. ``measure/settled.py`` checks every saved
-       node against the rails
+       from a converged DC solve with the supplies held flat at their
+       settled values, and it must lie within 1 mV of the settled ramp.
+       ngspice's transient fallback is cut, so a failed solve fails the run.
+       The TC curve is one settled ramp transient per temperature.
+       ``measure/settled.py`` checks every saved node against the rails
      - every bench of run R2; ``make mismatch-300`` (datasheet section 3.3);
        ``make crossings`` (``doc/crossings.rst``)
    * - C2
@@ -182,11 +183,6 @@ as described in section 6 of the datasheet.
        R from the corner's sheet resistance, listed from the extracted core
        by ``bench/make_body_noise.py``
      - noise bench at tt, ss_cold and ff_hot (datasheet section 3.4)
-
-signoff notes for the pm and psrr benches that their operating point
-converged only by ngspice's transient fallback. That is the transient from
-zero which C1 asks for, and ``measure/settled.py`` checks its nodes against
-the rails and against the settled ramp after every such run.
 
 3 Review of the test multiplexer
 ================================

@@ -109,7 +109,33 @@ The first tester schedule started the 1.2 V pre-drive of the test pin before
 the VREF_RAW frame was decoded, while the VBE gate was still closed. The
 pre-drive now starts 1 us after the decoding edge of the VREF_RAW frame, once
 sel_vbe has fallen, and the 1.0 V force of current mode starts 1 us after the
-decoding edge of its frame.
+decoding edge of its frame. Both were later moved into mode 0, before the
+frame (section 4.4).
+
+3.6 AC operating point at 3.6 V and -40 C
+-----------------------------------------
+
+The AC benches first took their operating point from a transient with a
+ramped source factor. At ss and tt with 3.6 V and -40 C it stopped with
+"timestep too small", and at ss with low passives it left the resistor
+chains' inner nodes near 3.6e8 V, which the settled-state check refused
+(psrr bench, ``make crossings``). Without the ramp the transient ran, but
+its end state moved the 1 kHz rejection between 46.5 and 47.5 dB with the
+time step. A converged DC solve gave 47.58 and 49.89 dB where a 1 kHz supply
+sine in a transient at reltol 1e-6 gave 47.54 and 49.86 dB. Gmin stepping
+alone met a body out of range for ^ at ss, 3.6 V, -40 C with vddl at
+1.62 V. The operating point is now a Newton start followed by gmin
+stepping, with ngspice's transient fallback cut to 10 ns so that a failed
+solve fails the run, and it is still held to the settled ramp.
+
+3.7 Sink current ringing in the compliance bench
+------------------------------------------------
+
+With trapezoidal integration and 1 us steps the sink current alternated by
+about 0.5 % from one step to the next while the pin was held at 1.5 V. The
+reference reading is one point, so the figure followed the phase of the
+ringing, and it read 0.339 % or 0.513 % at the same crossing with vddl
+changed. The bench now integrates with gear, and the ringing is 0.0015 %.
 
 4 Test mux
 ==========
