@@ -82,7 +82,7 @@ ff_hot is 9.4 uA, as every branch is PTAT and the resistors are low.
 ---------
 
 The output noise at the vref pin was taken by ``.noise`` on the extracted
-core, at an operating point held to the settled supply ramp. The kit's
+core, at a DC operating point held to the settled supply ramp. The kit's
 res_xhigh_po body is a B source with no noise of its own, so the bench adds
 a noise current of 4kT/R across each body. The figures are listed in the
 table below (run N1, section 7).
@@ -90,20 +90,44 @@ table below (run N1, section 7).
 ========  ==================  ====================  ======================
 Corner    Spot at 1 kHz       0.1 to 10 Hz          10 Hz to 100 kHz
 ========  ==================  ====================  ======================
-tt        1767 nV/rtHz        102.6 uV rms          191.5 uV rms
-ss_cold   1902 nV/rtHz        112.0 uV rms          196.1 uV rms
-ff_hot    1500 nV/rtHz        83.1 uV rms           174.9 uV rms
+tt        1743 nV/rtHz        101.2 uV rms          189.5 uV rms
+ss_cold   1955 nV/rtHz        116.9 uV rms          199.5 uV rms
+ff_hot    1510 nV/rtHz        84.2 uV rms           175.3 uV rms
 ========  ==================  ====================  ======================
 
 3.3 Mismatch over 300 seeds
 ---------------------------
 
-MISMATCH300
+``make mismatch-300`` runs the mismatch bench at tt with 300 fixed seeds,
+ten times the 30 that CI runs, each a ramp transient from zero (run M1). No
+sample was voided or failed its checks, and every node of every sample lay
+within the rails. The results are listed in the table below.
+
+=======================  ====================
+Quantity                 Value
+=======================  ====================
+Samples                  300
+Voided or failed         0
+Mean VREF                1209.28 mV
+Sigma of VREF            6.47 mV
+Lowest and highest VREF  1191.89, 1228.59 mV
+=======================  ====================
+
+The sigma meets the specification's 12 mV, and the 30 seeds of run R2 read
+7.06 mV.
 
 3.4 Crossings
 -------------
 
-CROSSINGS
+The shortest bench of each block was run once at seven crossings of
+process, supply, temperature and passives outside the three sign-off
+corners (run X1). Every row holds at every crossing except the stretch row
+on the test-mode shift, which reads 0.93 to 1.87 mV as at the sign-off
+corners. The slowest start-up is 78.6 us at ff, 3.0 V and 125 C with high
+passives, and the lowest Early voltage of the R1-side NMOS is 67.0 V at ss,
+3.6 V and -40 C with low passives. At 3.6 V and -40 C VREF overshoots to
+1.384 V during start-up before it settles. ``doc/crossings.rst`` gives every
+figure.
 
 4 Operation
 ===========
@@ -220,9 +244,9 @@ The runs named in this datasheet are listed in the table below.
 Run   Command                                                                 Netlist
 ====  ======================================================================  ===============
 R2    RUNR2                                                                   extracted core
-N1    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 69fd80b  extracted core
-M1    MISMATCHRUN                                                             extracted core
-X1    CROSSRUN                                                                extracted core
+N1    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 4b854b7  extracted core
+M1    ``make mismatch-300`` at commit c957090, 438 s on two cores                                                                      extracted core
+X1    ``make crossings`` at commit f08e6bf, supply bench at c139172                                                                         extracted core
 ====  ======================================================================  ===============
 
 Run R2 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
