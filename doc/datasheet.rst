@@ -49,9 +49,11 @@ from vddl and takes tm_sck, tm_sdi and tm_rst_n from the tester.
 3.1 Main figures
 ----------------
 
-The characteristics below are the results of run R2 on the extracted core.
-The minimum and maximum are taken over the three corners unless the
-condition names one corner.
+The characteristics below are the results of run S1 on the extracted core.
+The typical value is at tt, and the minimum and maximum are taken over the
+three corners unless the condition names one corner. signoff's own table
+marks these rows "met on the schematic", because the other five blocks are
+not drawn yet.
 
 ==============================  =======  =======  =======  ======  ==========================
 Parameter                       Min      Typ      Max      Unit    Condition
@@ -60,12 +62,12 @@ VREF                            1205.7   1208.9   1208.9   mV      lowest at ff_
 Temperature coefficient                  11.8     50       ppm/C   box method, -40 to 125 C, tt
 VREF sigma                               7.06     12       mV      30 fixed seeds, tt
 Supply current                           4.88     8        uA      tt, bias outputs excluded
-PSRR at 1 kHz                   47.3     52.4              dB      10 pF on vref
+PSRR at 1 kHz                   47.6     50.3     52.4     dB      10 pF on vref
 Supply gain at DC                        2.37     2.58     mV/V    3.0 to 3.6 V, settled
-Start-up to 1 %                          49.9     62.8     us      10 us supply ramp
-Buffer phase margin             71.1     81.6              deg     10 pF on vref
+Start-up to 1 %                          58.0     62.8     us      10 us supply ramp
+Buffer phase margin             71.1     76.5     81.6     deg     10 pF on vref
 Bias sink current               0.573    1.007    1.972    uA      pin at 1.5 V
-Bias sink change                         0.33     0.61     %       pin 0.5 to 2.5 V
+Bias sink change                         0.35     0.57     %       pin 0.5 to 2.5 V
 VBE readback error                       0.04     0.065    mV      1 Gohm and 50 pF tester
 VREF_RAW readback error                  1.40     1.90     mV      1 Gohm and 50 pF tester
 Replica readback error                   0.39     0.69     %       pin forced to 1.0 V
@@ -76,7 +78,8 @@ VREF excursion on a mode change                   0.40     %       tester rules 
 The VREF_RAW node has an output resistance near 1.2 Mohm, so the 1 Gohm
 tester moves it by 1 to 2 mV. The buffered VREF follows it, which is why the
 shift in test mode misses its 0.5 mV stretch limit. The supply current at
-ff_hot is 9.4 uA, as every branch is PTAT and the resistors are low.
+ff_hot is 9.4 uA (run N1), as every branch is PTAT and the resistors are
+low.
 
 3.2 Noise
 ---------
@@ -113,7 +116,7 @@ Sigma of VREF            6.47 mV
 Lowest and highest VREF  1191.89, 1228.59 mV
 =======================  ====================
 
-The sigma meets the specification's 12 mV, and the 30 seeds of run R2 read
+The sigma meets the specification's 12 mV, and the 30 seeds of run S1 read
 7.06 mV.
 
 3.4 Crossings
@@ -139,7 +142,7 @@ The zero-current state of the core is a valid solution. The start-up copies
 the core current through its own vpc cascode into a sense diode, and while no
 current arrives it pulls vpg and vpc down. Its kick is a 1:10 mirror of a
 weak pull-up whose gate is on vnc, so it is strong only while the core is
-off. In run R2, VREF reaches 1 % of its final value within 62.8 us of the
+off. In run S1, VREF reaches 1 % of its final value within 62.8 us of the
 start of a 10 us ramp at every corner, and within 58.0 us from a dead start
 with the supplies already up.
 
@@ -192,14 +195,14 @@ mode 2 frame. The 1 Gohm load then lets the 50 pF pin droop by less than
 and sends no mode other than 0 for 50 us, because the closing gate still
 conducts. With these rules VREF stays within 0.40 % of its settled value
 from each decoding edge, and from the reset, to the next reading, on
-entering and leaving every mode at every corner (run R2).
+entering and leaving every mode at every corner (run S1).
 
 4.4 Power sequencing
 --------------------
 
 Each level shifter is pulled weakly to its off side from a local bias in the
 vdda domain, so the test pin stays open when vddl is absent, late or lost.
-In run R2 the largest gate drive was 0.39 V with vddl 1 ms late (tt), below
+In run S1 the largest gate drive was 0.39 V with vddl 1 ms late (tt), below
 the 0.5 V project limit, and VREF moved by less than 0.001 mV while vddl was
 lost for 1 ms. VREF recovered within 71.7 us of a brown-out to 1.0 V, and
 settled 7.9 ms into a 10 ms supply ramp.
@@ -208,7 +211,7 @@ settled 7.9 ms into a 10 ms supply ramp.
 ================
 
 The curves below were drawn by ``doc/make_plots.py`` from the run folders of
-run R2, on the extracted core.
+run S1, on the extracted core.
 
 .. image:: vref_temperature.png
 
@@ -233,23 +236,24 @@ surround the pnp array and the NMOS pair. The picture is drawn by
 The core takes 192.4 by 71.1 um (13,686 um2). It has no DRC error in
 KLayout or Magic and matches its schematic in LVS. Its unbuffered reference,
 with the start-up and cascode bias on the schematic, reads 1208.9 mV at tt,
-1207.1 mV at ss_cold and 1205.7 mV at ff_hot (run R2, core bench).
+1207.1 mV at ss_cold and 1205.7 mV at ff_hot (run S1, core bench).
 
 7 Verification status
 =====================
 
 The runs named in this datasheet are listed in the table below.
 
-====  ======================================================================  ===============
-Run   Command                                                                 Netlist
-====  ======================================================================  ===============
-R2    RUNR2                                                                   extracted core
-N1    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 4b854b7  extracted core
-M1    ``make mismatch-300`` at commit c957090, 438 s on two cores                                                                      extracted core
-X1    ``make crossings`` at commit f08e6bf, supply bench at c139172                                                                         extracted core
-====  ======================================================================  ===============
+====  ========================================================================  ==============
+Run   Command                                                                   Netlist
+====  ========================================================================  ==============
+S1    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
+      HOME, at commit 4cd49b8
+N1    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 4b854b7    extracted core
+M1    ``make mismatch-300`` at commit c957090, 438 s on two cores               extracted core
+X1    ``make crossings`` at commit f08e6bf, and its supply bench at c139172     extracted core
+====  ========================================================================  ==============
 
-Run R2 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+Run S1 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
 whole circuit. Every binding row of the specification that has a bench is
 met on the extracted core at each of its corners, and so are the project
 rows on power sequencing, the supply sweep and the mode changes. The

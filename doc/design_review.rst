@@ -124,8 +124,8 @@ ss_cold and ff_hot on the schematic, and the pytest tests in ``tests/``.
 
 The whole first circuit was read again as netlists and waveforms at tt,
 ss_cold and ff_hot. Its findings, their fixes and the runs that cover them
-are listed in the table below. Run R2 is ``make test`` on the extracted core,
-as described in section 6 of the datasheet.
+are listed in the table below. Run S1 is ``make test`` on the extracted core,
+as described in section 7 of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ as described in section 6 of the datasheet.
        ngspice's transient fallback is cut, so a failed solve fails the run.
        The TC curve is one settled ramp transient per temperature.
        ``measure/settled.py`` checks every saved node against the rails
-     - every bench of run R2; ``make mismatch-300`` (datasheet section 3.3);
+     - every bench of run S1; ``make mismatch-300`` (datasheet section 3.3);
        ``make crossings`` (``doc/crossings.rst``)
    * - C2
      - Entering VBE mode took VREF from 1.209 V to 0.64 V for about 70 us.
@@ -162,7 +162,7 @@ as described in section 6 of the datasheet.
        rather than switched, and the VREF_RAW gate ramps slowly. The tester
        rules of datasheet section 4.3 hold the rest
      - rows vbe_entry, vbe_exit, vref_entry, vref_exit, iref_entry and
-       iref_exit of the top bench, at most 1 %. The largest in run R2 is
+       iref_exit of the top bench, at most 1 %. The largest in run S1 is
        0.40 % on entering VREF_RAW mode at ss_cold, with the pin pre-driven
        4 mV low
    * - C3
@@ -174,7 +174,7 @@ as described in section 6 of the datasheet.
        and inversely with the R1 body at the corner's sheet resistance and
        restored TC, and the window is a factor of 3 each way. The core bench
        derives its window from its own three blocks in the same way
-     - every bench of run R2 and of the crossings
+     - every bench of run S1 and of the crossings
    * - C4
      - The output noise was not stated, and the kit's B source makes no
        thermal noise for the resistor bodies
@@ -207,7 +207,7 @@ findings and their fixes are listed in the table below.
        by 17 % or more
      - serious
      - The gate now closes three times faster than it opens (4.2 to 9.1 us
-       in run R2). An interlock keeps the VBE and current gates off until
+       in run S1). An interlock keeps the VBE and current gates off until
        the VREF_RAW gate is nearly off, but it cannot keep the tester's own
        drive off VREF_RAW. The tester therefore leaves the pin alone and
        sends no mode other than 0 for 50 us after leaving mode 2
@@ -229,7 +229,7 @@ findings and their fixes are listed in the table below.
        at ff_hot once the replicas were always on
      - minor
      - Closed with C3
-     - every bench of run R2
+     - every bench of run S1
 
 The same review checked the following and found them to hold: every level
 shifter at ss_cold with 1.62 V on vddl, the power-up presets on a vdda ramp

@@ -5,8 +5,8 @@ Pufref design failures
 Each failure met while the circuit was brought up and its core drawn is
 listed below with its cause and its fix. Figures up to section 4.1 are from
 ``signoff sim`` runs of the bench named, on the schematic. Later figures are
-from the same kind of run with the core extracted, or from run R2 where it
-is named (datasheet section 6).
+from the same kind of run with the core extracted, or from run S1 where it
+is named (datasheet section 7).
 
 1 Start-up
 ==========
@@ -161,7 +161,7 @@ capacitance of its units. VBE is now read from an always-on replica diode,
 the replica of I0 is steered into a dummy load near 1.0 V, and every device
 that switches takes its gate from a local bias off vng. The largest VREF
 excursion of a VBE or current mode change is now below 0.002 % (top bench,
-run R2).
+run S1).
 
 4.3 Charge of the VREF_RAW gate
 -------------------------------
@@ -185,7 +185,7 @@ actual VREF_RAW on the 1.2 Mohm node when the gate opens. The tester now
 pre-drives the pin in mode 0 to VREF as read on the vref pin within 4 mV,
 and the top bench applies the full 4 mV error on the side to which the
 1 Gohm load already pulls. VREF then moves by 0.40 % at most on entry
-(ss_cold, run R2).
+(ss_cold, run S1).
 
 5 Drawn core
 ============

@@ -30,8 +30,8 @@ Miller buffer drives onto the vref pin.
 
 ## Results
 
-The figures below come from run R2, the `make test` that CI makes, from a
-clean clone with an empty HOME, described in section 6 of
+The figures below come from run S1, the `make test` that CI makes, from a
+clean clone with an empty HOME at commit 4cd49b8, listed in section 7 of
 `doc/datasheet.rst`. The core and output branch (pufref_core) are simulated
 from the extracted layout, and the start-up, cascode bias, buffer, sinks and
 test multiplexer from their schematics. Every figure in the table is of that
@@ -45,12 +45,12 @@ corner.
 | Temperature coefficient, box method | at most 50 ppm/C | 11.8 ppm/C | tt |
 | VREF sigma, 30 fixed seeds | at most 12 mV | 7.06 mV | tt |
 | Supply current, bias outputs excluded | at most 8 uA | 4.88 uA | tt |
-| PSRR at 1 kHz, 10 pF | at least 40 dB | 47.3 dB | ss_cold |
+| PSRR at 1 kHz, 10 pF | at least 40 dB | 47.6 dB | ss_cold |
 | Start-up to 1 % after a 10 us ramp | at most 100 us | 62.8 us | ff_hot |
 | Buffer phase margin, 10 pF | at least 55 deg | 71.1 deg | ff_hot |
 | Bias sink, typical | 0.95 to 1.05 uA | 1.007 uA | tt |
 | Bias sink, all corners | 0.5 to 2.5 uA | 0.573 to 1.972 uA | ss_cold, ff_hot |
-| Bias sink change over 0.5 to 2.5 V | at most 2 % | 0.61 % | ss_cold |
+| Bias sink change over 0.5 to 2.5 V | at most 2 % | 0.57 % | ss_cold |
 | VBE readback error | at most 3 mV | 0.065 mV | ss_cold |
 | VREF_RAW readback error | at most 3 mV | 1.90 mV | ss_cold |
 | Replica current readback error | at most 3 % | 0.69 % | ss_cold |
@@ -62,7 +62,7 @@ DRC in KLayout and Magic, LVS against `circuit/pufref_core.sp`, and the
 unbuffered reference of the extracted core with the start-up and cascode
 bias on the schematic. It takes 192.4 by 71.1 um (13,686 um2).
 
-Run R2 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
+Run S1 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
 whole circuit. The rows and parts still open are listed, with their
 reasons, in `signoff/pending`. They are the real-number model, the
 controller's logic bench, reset test and flow, the planted faults that come
