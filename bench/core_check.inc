@@ -21,13 +21,14 @@ end
 * Expected vdda current at this corner and temperature
 * ----------------------------------------------------------------------------
 * The block's vdda current is PTAT copies of VT ln 24 / R1, 4.0 uA at tt and
-* 27 C (idd bench). A bench of part of the circuit sets its own tt figure
-* first, for example set check_nominal = 2.36e-6. It scales with absolute temperature, and inversely with
+* 27 C (idd bench). It scales with absolute temperature, and inversely with
 * R1's sheet resistance, taken from the corner's xhigh_tc1 by the kit's rule
 * tc1 = -1.47e-3 - 5e-7 rs, and with the restored body TC about 27 C. The
 * window is a factor of 3 each way, so a healthy core sits in its geometric
 * middle, and a dead core (tens of nA) or one running at several times its
-* current is refused. $temp follows each temperature that a bench sets.
+* current is refused. $temp follows each temperature that a bench sets. A
+* bench of part of the circuit first sets its own figure at tt and 27 C
+* (set check_nominal = 2.36e-6).
 let check_sheet    = -(xhigh_tc1 + 1.47e-3) / 5e-7
 let check_delta    = $temp - 27
 let check_body     = check_sheet / 2000 * (1 + xhigh_tc1 * check_delta + 2.7e-6 * check_delta * check_delta)

@@ -31,7 +31,7 @@ wrnodev settled_tran.ic
 set vref_settled = "$&vref_end"
 
 * ----------------------------------------------------------------------------
-* Operating point for the noise runs, by a transient from zero
+* Operating point for the noise runs, held to the settled state
 * ----------------------------------------------------------------------------
 let vdda_flat = v(vdda_s)[check_index]
 let vddl_flat = v(vddl_s)[check_index]
