@@ -80,8 +80,8 @@ test: cosim lists
 # Far mismatch seeds, outside CI
 # ----------------------------------------------------------------------------
 # 300 fixed seeds of the mismatch bench at tt on two cores. signoff prints
-# the sigma; the sample list names every voided sample and why, and fails
-# the target if there is one.
+# the sigma, and the sample list names every voided sample and why. The
+# target fails if there is one.
 MISMATCH_OUT := build/mismatch-300
 .PHONY: mismatch-300
 
@@ -99,7 +99,7 @@ mismatch-300:
 # The shortest bench of each block at the crossings of bench/crossings.toml:
 # core for the drawn core, startup and dead for the start-up, compliance for
 # the cascode bias and sinks, pm and psrr for the buffer, idd for the whole
-# circuit, top for the test mux.
+# circuit, top for the test mux and supply for the R1-side NMOS.
 CROSSINGS_OUT := build/crossings
 .PHONY: crossings
 
