@@ -22,8 +22,8 @@ import pathlib
 import re
 import sys
 
-from make_restore import (BODY_GENERIC, FIXED_WIDTH, RESISTOR, join_lines, load_views,
-                          resistor_paths)
+from make_restore import (BODY_GENERIC, FIXED_WIDTH, RESISTOR, load_views, resistor_paths,
+                          statements)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROOTS = [("xdut", "pufref")]
@@ -33,13 +33,8 @@ def resistor_sizes(paths):
     """Map (subcircuit, instance) of each res_xhigh_po to its (w, l) in um."""
     sizes = {}
     for path in paths:
-        current = None
-        for line in join_lines(path.read_text()):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
+        for current, words, line in statements(path):
             if words[0].lower() == ".subckt":
-                current = words[1]
                 continue
             masters = [word for word in words[1:] if word == RESISTOR or FIXED_WIDTH.match(word)]
             if not current or not masters:

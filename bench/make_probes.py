@@ -19,7 +19,7 @@ import argparse
 import pathlib
 import sys
 
-from make_restore import join_lines
+from make_restore import statements
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = "pufref_core"
@@ -30,16 +30,8 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 def branch_devices(path):
     """Instance names of the R1-side NMOS in the core subcircuit of a netlist."""
     devices = []
-    inside = False
-    for line in join_lines(path.read_text()):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == CORE
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and NFET in words:
+    for current, words, _ in statements(path):
+        if current == CORE and NFET in words:
             drain, gate, source = words[1:4]
             if gate == "nb" and "r1t" in (drain, source):
                 devices.append(words[0].lower())

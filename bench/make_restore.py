@@ -46,21 +46,32 @@ def join_lines(text):
     return lines
 
 
+def statements(path):
+    """Yield (subcircuit, words, line) for each statement of a netlist.
+
+    Comments and blank lines are skipped. The subcircuit is None outside
+    .subckt and .ends, and the .subckt and .ends lines carry their own."""
+    current = None
+    for line in join_lines(path.read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+        yield current, words, line
+        if keyword == ".ends":
+            current = None
+
+
 def read_subcircuits(paths):
     """Map each subcircuit name to its (instance, master) pairs."""
     subcircuits = {}
     for path in paths:
-        current = None
-        for line in join_lines(path.read_text()):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
+        for current, words, _ in statements(path):
             keyword = words[0].lower()
             if keyword == ".subckt":
-                current = words[1]
                 subcircuits[current] = []
-            elif keyword == ".ends":
-                current = None
             elif current and keyword.startswith("x"):
                 nodes_and_master = [w for w in words[1:] if "=" not in w]
                 subcircuits[current].append((words[0].lower(), nodes_and_master[-1]))

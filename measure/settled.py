@@ -23,7 +23,7 @@ import os
 import re
 import sys
 
-from wrdata import MeasureError
+from wrdata import MeasureError, read_lines
 
 TRANSIENT_FILE = "settled_tran.ic"
 OPERATING_FILE = "settled_op.ic"
@@ -41,13 +41,7 @@ LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 
 def read_nodes(path):
     """Return {node: voltage} read from a wrnodev file."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = read_lines(path)
 
     nodes = {}
     for number, line in enumerate(lines, start=1):

@@ -11,18 +11,23 @@ class MeasureError(Exception):
     """Raised when no valid figure can be computed."""
 
 
+def read_lines(path):
+    """Return the lines of an ASCII file that a simulation wrote."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.readlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
 def read_rows(path):
     """Return (line number, values) for every data line of a wrdata file.
 
     Blank lines and lines that start with # are skipped. Every other line must
     parse as finite numbers, and the file must hold at least one such line."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = read_lines(path)
 
     rows = []
     for number, line in enumerate(lines, start=1):
