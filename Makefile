@@ -66,6 +66,18 @@ generated: lists
 	python3 tests/cases/make_cases.py
 
 # ----------------------------------------------------------------------------
+# Model defaults from the model bench at typical
+# ----------------------------------------------------------------------------
+# The model bench fits the model to its own block runs, and the parameters
+# of its tt run become the defaults in rtl/pufref_model_tt.svh.
+MODEL_OUT  := build/model-tt
+.PHONY: model-defaults
+
+model-defaults: lists
+	signoff sim signoff/pufref.toml model --corner tt --out $(MODEL_OUT)
+	python3 rtl/make_model_defaults.py $(MODEL_OUT)/spec/model/tt
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 # signoff exits non-zero on FAIL and ERROR, and its last line is the verdict.
