@@ -226,3 +226,56 @@ the first point (tt and ff_hot) and at every step at ss_cold, and the bench
 refused to print. The core now settles for 300 us and each step for 120 us.
 The bench also swept the supply without using the corner's own vdd, and now
 starts the core at that supply before it steps from 3.0 to 3.6 V.
+
+6 Real-number model
+===================
+
+6.1 Supply rejection read once a step
+-------------------------------------
+
+The model bench first drove its 1 kHz sine on vdda in 400 steps a period
+and read VREF once in each step. The supply path's zero answers every step
+of such a staircase with a spike that decays within the pole's time
+constant, so a reading in the middle of the step missed it. With a trial
+zero at 300 Hz and pole at 300 kHz the model read 46.8 dB where its own
+response gives 41.7 dB. The sine now moves in steps no longer than the
+model's timer step. The model then read 0.4 dB high, because its outputs
+hold between updates, which delays the low-pass share by half a step. The
+timer step is now a hundredth of the supply path's time constant, and the
+model reads its own response within 0.02 dB (model bench, tt, ss_cold and
+ff_hot).
+
+6.2 Start-up moved by the supply ramp
+-------------------------------------
+
+The model reset its supply path to vdda when the supply passed the start-up
+threshold, while the 10 us ramp was still rising. The path's zero then added
+millivolts to VREF during the settle, and the model's start-up read 57.81 us
+against the transistors' 58.05 us at tt. The supply path now rests at vdda
+until the settle begins, and the start-up error is 0.01 to 0.05 us.
+
+6.3 VBE reading not settled at ss_cold
+--------------------------------------
+
+The fit reads VBE on the test pin, which charges its 50 pF from 0 V with the
+replica's current. At ss_cold and -40 C the pin still moved by 9.2 mV in
+20 us at 200 us, and the model bench refused the point. That mode now runs
+for 400 us.
+
+6.4 Readings below the measure's resolution
+-------------------------------------------
+
+ngspice's meas keeps seven digits, and an echo six. The current-mode reading
+was first taken as the drop across the tester's 100 ohm at 1.0 V, about
+25 uV, which seven digits resolve to 4 %. A 0 V source in series with the
+test pin now reads the current. The supply points are written with wrdata,
+because an echo rounds VREF to 10 uV, 1 % of the supply gain.
+
+6.5 Model defaults not found by Icarus
+--------------------------------------
+
+Icarus looks for an included file in the working folder and the -I folders,
+not beside the file that includes it. The model's include of its typical
+parameters failed when the model was compiled from the project root without
+-I rtl. The model now names rtl/pufref_model_tt.svh from the project root,
+where every command starts.
