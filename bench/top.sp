@@ -65,6 +65,7 @@ tran 0.2u $&t_stop 0 2u uic
 * core; the body current of a res_xhigh_po B source reads without its
 * restored TC
 .include bench/probe_core.inc
+.include bench/probe_supply.inc
 
 * waveforms around the mode changes, for inspection
 wrdata top_waves.csv v(vref) v(test) v(xdut.vref_raw) v(xdut.vpg) v(xdut.vpc) v(xdut.vng)
@@ -77,6 +78,11 @@ wrdata top_waves.csv v(vref) v(test) v(xdut.vref_raw) v(xdut.vpg) v(xdut.vpc) v(
 define window_mean(vector, t, at) mean(vector * (t ge (at - 5u)) * (t le at)) / mean((t ge (at - 5u)) * (t le at))
 let vref0      = window_mean(v(vref), time, t_read0)
 let idd0       = -window_mean(i(vdda_src), time, t_read0)
+let idd0_core     = window_mean(idd_core_all, time, t_read0)
+let idd0_startup  = window_mean(idd_startup_all, time, t_read0)
+let idd0_cbias    = window_mean(idd_cbias_all, time, t_read0)
+let idd0_buffer   = window_mean(idd_buffer_all, time, t_read0)
+let idd0_testmux  = window_mean(idd_testmux_all, time, t_read0)
 let vbe0       = window_mean(v(xdut.vbe), time, t_read0)
 let vraw0      = window_mean(v(xdut.vref_raw), time, t_read0)
 let ib0        = window_mean(-i(vload0), time, t_read0)
@@ -126,6 +132,10 @@ while time[check_index] lt t_read0
 end
 .include bench/core_check.inc
 
+* The VBE channel's pnp carries half of Q3's current, so the tester adds
+* (kT/q) ln 2 at the die temperature to its reading.
+let vt_ln2 = 8.617333e-5 * ($temp + 273.15) * ln(2)
+
 if $?core_good
   let vref_mv           = vref0 * 1000
   let ibias_all         = vector(4)
@@ -135,7 +145,7 @@ if $?core_good
   let ibias_all[3] = ib3
   let ibias_low_ua      = vecmin(ibias_all) * 1e6
   let ibias_high_ua     = vecmax(ibias_all) * 1e6
-  let readback_vbe_mv   = abs(test_vbe - vbe0) * 1000
+  let readback_vbe_mv   = abs(test_vbe + vt_ln2 - vbe0) * 1000
   let readback_vref_mv  = abs(test_vref - vraw0) * 1000
   let readback_iref_pct = abs(iforce / icore - 1) * 100
   let shifts            = vector(3)
@@ -144,6 +154,12 @@ if $?core_good
   let shifts[2] = abs(vref_iref - vref0)
   let vref_shift_mv     = vecmax(shifts) * 1000
   let vref_reset_mv     = vref_reset * 1000
+  let idd_ua            = idd0 * 1e6
+  let idd_core_ua       = idd0_core * 1e6
+  let idd_startup_ua    = idd0_startup * 1e6
+  let idd_cbias_ua      = idd0_cbias * 1e6
+  let idd_buffer_ua     = idd0_buffer * 1e6
+  let idd_testmux_ua    = idd0_testmux * 1e6
   echo "vref_mv = $&vref_mv"
   echo "ibias_low_ua = $&ibias_low_ua"
   echo "ibias_high_ua = $&ibias_high_ua"
@@ -153,6 +169,12 @@ if $?core_good
   echo "vref_shift_mv = $&vref_shift_mv"
   echo "vref_reset_mv = $&vref_reset_mv"
   echo "selects_after_reset_v = $&selects"
+  echo "idd_ua = $&idd_ua"
+  echo "idd_core_ua = $&idd_core_ua"
+  echo "idd_startup_ua = $&idd_startup_ua"
+  echo "idd_cbias_ua = $&idd_cbias_ua"
+  echo "idd_buffer_ua = $&idd_buffer_ua"
+  echo "idd_testmux_ua = $&idd_testmux_ua"
   echo "vbe_entry_pct = $&vbe_entry_pct"
   echo "vbe_exit_pct = $&vbe_exit_pct"
   echo "vref_entry_pct = $&vref_entry_pct"

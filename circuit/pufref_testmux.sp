@@ -14,17 +14,22 @@
 * vpm or vnm, never from vpg, vpc or vng. A kick then lands on these two
 * nodes, which feed nothing in the core.
 
-* quarter of the vng unit, 62 nA at tt, drain steady on the vpm diode
-xbias_n     vpm        vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2.5   l=2    ad=0.725   as=0.725   pd=5.58   ps=5.58
+* 1/32 of the vng unit, 8 nA at tt
+xbias_n     vpm        vng        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2.5   l=16   ad=0.725   as=0.725   pd=5.58   ps=5.58
 
-* PMOS diode, weak inversion at 62 nA, VSG near 1.1 V
-xbias_pd    vpm        vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=10   ad=1.16    as=1.16    pd=8.58   ps=8.58
+* PMOS diode at 8 nA, VSG within 11 mV of a w=4 l=10 diode at 62 nA over
+* the corners, so the pulls and gate drivers keep their currents
+xbias_pd1   bias_pd1   vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
+xbias_pd2   bias_pd2   vpm        bias_pd1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
+xbias_pd3   vpm        vpm        bias_pd2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
 
 * copy of the PMOS diode into the NMOS diode
-xbias_p     vnm        vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=10   ad=1.16    as=1.16    pd=8.58   ps=8.58
+xbias_p1    bias_p1    vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
+xbias_p2    bias_p2    vpm        bias_p1    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
+xbias_p3    vnm        vpm        bias_p2    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=20   ad=0.87    as=0.87    pd=6.58   ps=6.58
 
-* NMOS diode, VGS near 0.8 V at 62 nA
-xbias_nd    vnm        vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=4    ad=0.58    as=0.58    pd=4.58   ps=4.58
+* NMOS diode at 8 nA, VGS within 4 mV of a w=2 l=4 diode at 62 nA
+xbias_nd    vnm        vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * reservoirs, hold the local bias through the shifter edges
 xdec_vpm    vpm        vdda       sky130_fd_pr__cap_mim_m3_1  w=5  l=5
@@ -61,8 +66,8 @@ xvbe_pulln  en_vbe     vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5 
 xvbe_pullp  en_vbe_n   vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * power-up preset, holds en_vbe low on a vdda ramp with no bias yet
-xpre_vbe_en   en_vbe    vss        sky130_fd_pr__cap_mim_m3_1  w=6  l=6
-xpre_vbe_enb  en_vbe_n  vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+xpre_vbe_en   en_vbe    vss        sky130_fd_pr__cap_mim_m3_1  w=8  l=8
+xpre_vbe_enb  en_vbe_n  vdda       sky130_fd_pr__cap_mim_m3_1  w=8  l=8
 
 * ----------------------------------------------------------------------------
 * Level shifter, VREF_RAW channel
@@ -113,8 +118,8 @@ xrefb_dn    refb_dn    vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5 
 
 * Gate presets, about 35 fF each. They hold the gate pair open while the
 * drivers have no bias on a vdda ramp, and set most of the ramp time.
-xpre_ref_en   en_vref   vss        sky130_fd_pr__cap_mim_m3_1  w=4  l=4
-xpre_ref_enb  en_vref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xpre_ref_en   en_vref   vss        sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xpre_ref_enb  en_vref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
 * ----------------------------------------------------------------------------
 * Level shifter, current channel
@@ -140,40 +145,19 @@ xcur_pulln  en_iref    vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5 
 xcur_pullp  en_iref_n  vpm        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * power-up preset, holds en_iref low on a vdda ramp with no bias yet
-xpre_cur_en   en_iref   vss        sky130_fd_pr__cap_mim_m3_1  w=6  l=6
-xpre_cur_enb  en_iref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+xpre_cur_en   en_iref   vss        sky130_fd_pr__cap_mim_m3_1  w=8  l=8
+xpre_cur_enb  en_iref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=8  l=8
 
 * ----------------------------------------------------------------------------
-* VBE replica
+* Replica of I0 and its VBE diode
 * ----------------------------------------------------------------------------
-* Always on, so no gate on vpg or vpc ever sees its drain change state. The
-* pin charges only vbe_copy, which feeds nothing in the core. A pin left
-* near 1 V by an earlier mode forward-biases the pnp for about a
-* microsecond on entry, and that current goes to the substrate.
-
-* two core units, the output branch's copy, for its current density
-xvr_unita1  vr_mida1   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
-xvr_unita2  vr_mida2   vpg        vr_mida1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
-xvr_unita3  vr_cas     vpg        vr_mida2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
-xvr_unitb1  vr_midb1   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
-xvr_unitb2  vr_midb2   vpg        vr_midb1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
-xvr_unitb3  vr_cas     vpg        vr_midb2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
-
-* cascodes as the output branch's, one a unit, for the same unit VSD
-xvr_cas1    vbe_copy   vpc        vr_cas     vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=1    ad=1.16    as=1.16    pd=8.58   ps=8.58
-xvr_cas2    vbe_copy   vpc        vr_cas     vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=1    ad=1.16    as=1.16    pd=8.58   ps=8.58
-
-* same pnp as Q3, placed beside it
-xvr_q       vss        vss        vbe_copy   sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* ----------------------------------------------------------------------------
-* Replica of I0
-* ----------------------------------------------------------------------------
-* Always on and steered, so its drain never leaves saturation. Out of
-* current mode it flows through the dummy switch into an NMOS diode that
-* sits near the 1.0 V the tester forces. Both paths are off for about 50 ns
-* in each flip, and rep_out then swings between 0.3 and 2.5 V, but the
-* cascode keeps the units saturated and vpg does not see it.
+* One replica serves both channels. It is always on and steered, so its
+* drain never leaves saturation and no gate on vpg or vpc sees a device
+* switch on. Out of current mode it flows through the diode switch into a
+* pnp like Q3, whose emitter the VBE channel reads. That pnp carries I0,
+* half of Q3's current, so the VBE reading lies (kT/q) ln 2 below Q3's VBE.
+* Both paths are off for about 50 ns in each flip, and rep_out then swings
+* between 0.3 and 2.5 V, but the cascode keeps the units saturated.
 
 * core unit, long L for Vt matching
 xrep_unita  rep_mida   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
@@ -183,11 +167,11 @@ xrep_unitc  rep_cas    vpg        rep_midb   vdda  sky130_fd_pr__pfet_g5v0d10v5 
 * cascode as the core's, one a unit, for the same unit VSD
 xrep_cas    rep_out    vpc        rep_cas    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=1    ad=1.16    as=1.16    pd=8.58   ps=8.58
 
-* dummy switch, on whenever the current gate is open
-xrep_dummysw rep_out   en_iref_n  rep_dummy  vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
+* diode switch, on whenever the current gate is open
+xrep_diodesw rep_out   en_iref_n  vbe_copy   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* dummy load, VGS of 1.01, 1.04 and 1.01 V at tt, ss_cold and ff_hot
-xrep_dummy  rep_dummy  rep_dummy  vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58
+* same pnp as Q3, placed beside it
+xvr_q       vss        vss        vbe_copy   sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ----------------------------------------------------------------------------
 * Transmission gates
@@ -211,6 +195,8 @@ xcur_tgp    test       en_iref_n  rep_out    vdda  sky130_fd_pr__pfet_g5v0d10v5 
 
 cw_vpm       vpm         vss  3f
 cw_vnm       vnm         vss  3f
+cw_bias_pd   bias_pd2    vss  2f
+cw_bias_p    bias_p2     vss  2f
 cw_vbe_inb   sel_vbe_n   vss  2f
 cw_vbe_en    en_vbe      vss  3f
 cw_vbe_enb   en_vbe_n    vss  3f
@@ -230,17 +216,11 @@ cw_cur_inb   sel_iref_n  vss  2f
 cw_cur_en    en_iref     vss  3f
 cw_cur_enb   en_iref_n   vss  3f
 cw_cur_lock  cur_lock    vss  1f
-cw_vr_mida1  vr_mida1    vss  2f
-cw_vr_mida2  vr_mida2    vss  2f
-cw_vr_midb1  vr_midb1    vss  2f
-cw_vr_midb2  vr_midb2    vss  2f
-cw_vr_cas    vr_cas      vss  2f
 cw_vbe_copy  vbe_copy    vss  3f
 cw_rep_mida  rep_mida    vss  2f
 cw_rep_midb  rep_midb    vss  2f
 cw_rep_cas   rep_cas     vss  2f
 cw_rep_out   rep_out     vss  2f
-cw_rep_dummy rep_dummy   vss  1f
 cw_sel_vbe   sel_vbe     vss  3f
 cw_sel_vref  sel_vref    vss  3f
 cw_sel_iref  sel_iref    vss  3f
