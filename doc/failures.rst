@@ -226,3 +226,40 @@ the first point (tt and ff_hot) and at every step at ss_cold, and the bench
 refused to print. The core now settles for 300 us and each step for 120 us.
 The bench also swept the supply without using the corner's own vdd, and now
 starts the core at that supply before it steps from 3.0 to 3.6 V.
+
+6 Test path current
+===================
+
+6.1 Local bias slow to start
+----------------------------
+
+The first cut of the smaller test path kept each local bias diode at its old
+width and made it eight times longer with four devices in series. The gate
+area on vpm grew from 80 to 640 um2, which the 8 nA bias took about 250 us
+to charge. Until then the level shifters' off pulls had no current, and with
+vddl 1 ms late the transmission gates sat at 0.35 to 0.40 V (seq bench, ff,
+3.6 V, -40 C with low passives). Each PMOS diode is now three w=3 l=20
+devices in series, whose VSG at 8 nA lies within 11 mV of the old diode's at
+62 nA over tt, ss_cold and ff_hot, and the presets of the VBE and current
+gates grew from 6 by 6 to 8 by 8 um. The largest gate drive with vddl late
+is now 0.29 V over the crossings.
+
+6.2 Gate drivers weakened by narrow diodes
+------------------------------------------
+
+A second cut used single narrow diodes (w=1 l=20 PMOS, w=1 l=16 NMOS). Their
+threshold shift lowered VSG by 58 to 68 mV against the old diode, so the
+slow drivers of the VREF_RAW gate lost most of their current, and the gate
+took 14.8 us to close at tt and 30.9 us at ss_cold (top bench), against 6.6
+and 8.7 us before and the 50 us quiet time after mode 2. The diodes of 6.1
+restored 10.1 and 13.9 us, with the VREF_RAW presets grown from 4 by 4 to 5
+by 5 um to hold that gate under 0.3 V on a late vddl.
+
+6.3 Forced pin current ringing in the leakage bench
+---------------------------------------------------
+
+The leakage bench first read 37 % per nA from the current readback at
+ss_cold. The current in the 1.0 V force alternated between -20 and 300 nA
+with trapezoidal steps, and stopped only when the leakage stepped on. The
+bench now integrates with gear, as the compliance bench does, and reads
+0.70 % per nA there.
