@@ -21,7 +21,8 @@ xbuffer   vdda vss vpg vpc vref_raw inn vref    pufref_buffer
 vdda_src  vdda_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
 rdda      vdda_s  vdda  10
 xdut      vdda  0  vref  inn  pufref_loop
-cref      vref  0  10p
+.param cload = 10p
+cref      vref  0  {cload}
 
 * Both probe sources are 0 at DC, so the operating point is the closed loop's.
 vprobe    inn   vref  dc 0  ac 1

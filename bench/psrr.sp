@@ -5,6 +5,9 @@
 .include bench/loads.inc
 .include bench/idle.inc
 
+* load current probe on the vref pin, 0 at DC
+iload_probe  0  vref  dc 0  ac 0
+
 .control
 set num_threads=1
 .include bench/restore_top.inc
@@ -44,6 +47,17 @@ ac dec 20 10 1meg
 let response = v(vref) / v(vdda)
 if $?core_good
   wrdata psrr.csv response
+end
+
+* ----------------------------------------------------------------------------
+* Output resistance at 1 Hz
+* ----------------------------------------------------------------------------
+alter @vdda_src[acmag]     = 0
+alter @iload_probe[acmag]  = 1
+ac lin 1 1 1
+let zout = abs(v(vref))
+if $?core_good
+  echo "vref_zout_ohm = $&zout"
 end
 .endc
 .end
