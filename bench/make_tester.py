@@ -14,11 +14,15 @@ OUTPUT = pathlib.Path(__file__).resolve().with_name("tester.inc")
 # ----------------------------------------------------------------------------
 # Frame format
 # ----------------------------------------------------------------------------
-FRAME_KEY   = 0x5A3C
-FRAME_BITS  = 24
-EXTRA_EDGES = 3
-GAP_EDGES   = 2
-TRIM        = 0
+FRAME_KEY     = 0x5A3C
+FRAME_TRAILER = 0b01
+FRAME_BITS    = 26
+TRIM          = 0
+
+# tm_sdi stays high through the gap edges after each frame, and the select
+# rises on the second of them
+GAP_EDGES     = 3
+SELECT_EDGES  = 2
 
 MODE_NORMAL = 0
 MODE_VBE    = 1
@@ -71,12 +75,12 @@ def start_for_decode(decode):
 
 def frame_end(start):
     """Time after the last clock edge of a frame."""
-    return start + (FRAME_BITS + EXTRA_EDGES) * SCK_PERIOD
+    return start + (FRAME_BITS + GAP_EDGES) * SCK_PERIOD
 
 
 def frame_bits(mode):
     """Frame bits, most significant first."""
-    word = (FRAME_KEY << 8) | (mode << 4) | TRIM
+    word = (FRAME_KEY << 10) | (mode << 6) | (TRIM << 2) | FRAME_TRAILER
     return [(word >> index) & 1 for index in range(FRAME_BITS - 1, -1, -1)]
 
 
@@ -91,7 +95,7 @@ def mode_change(times, frames, name, start, mode, dwell):
         raise ValueError(f"frame {name} overlaps the frame before it")
     times[f"t_frame_{name}"]  = start
     times[f"t_decode_{name}"] = rising_edge(start, FRAME_BITS - 1)
-    times[f"t_sel_{name}"]    = times[f"t_decode_{name}"] + GAP_EDGES * SCK_PERIOD
+    times[f"t_sel_{name}"]    = times[f"t_decode_{name}"] + SELECT_EDGES * SCK_PERIOD
     times[f"t_read_{name}"]   = times[f"t_sel_{name}"] + dwell
     frames.append((start, mode))
     return times[f"t_read_{name}"] + FRAME_AFTER_READ
@@ -157,7 +161,7 @@ def clock_levels(frames):
     """Clock level changes as (time, level)."""
     changes = []
     for start, _ in frames:
-        for bit in range(FRAME_BITS + EXTRA_EDGES):
+        for bit in range(FRAME_BITS + GAP_EDGES):
             rise = rising_edge(start, bit)
             changes.append((rise, 1))
             changes.append((rise + SCK_HIGH, 0))
@@ -165,12 +169,16 @@ def clock_levels(frames):
 
 
 def data_levels(frames):
-    """Data level changes as (time, level), each bit valid for a full period."""
+    """Data level changes as (time, level), each bit valid for a full period.
+
+    tm_sdi is held high through the gap and returns low once the clock stops.
+    """
     changes = []
     for start, mode in frames:
         for bit, value in enumerate(frame_bits(mode)):
             changes.append((start + bit * SCK_PERIOD, value))
-        changes.append((start + FRAME_BITS * SCK_PERIOD, 0))
+        changes.append((start + FRAME_BITS * SCK_PERIOD, 1))
+        changes.append((frame_end(start), 0))
     return changes
 
 

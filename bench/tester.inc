@@ -11,47 +11,49 @@
 .param t_read0             = 380u
 .param t_relay_on_a        = 390u
 .param t_relay_off_a       = 410u
-.param t_frame_vref        = 416.5u
+.param t_frame_vref        = 414.5u
 .param t_decode_vref       = 440u
 .param t_sel_vref          = 442u
 .param t_read_vref         = 1442u
 .param t_frame_normal1     = 1462u
-.param t_decode_normal1    = 1485.5u
-.param t_sel_normal1       = 1487.5u
+.param t_decode_normal1    = 1487.5u
+.param t_sel_normal1       = 1489.5u
 .param t_frame_vbe         = 1512u
-.param t_read_normal1      = 1535.5u
-.param t_decode_vbe        = 1535.5u
-.param t_sel_vbe           = 1537.5u
-.param t_read_vbe          = 1737.5u
-.param t_frame_normal2     = 1757.5u
-.param t_decode_normal2    = 1781u
-.param t_sel_normal2       = 1783u
-.param t_relay_on_b        = 1786u
-.param t_relay_off_b       = 1806u
-.param t_frame_vref_short  = 1812.5u
-.param t_read_normal2      = 1836u
-.param t_decode_vref_short = 1836u
-.param t_sel_vref_short    = 1838u
-.param t_read_vref_short   = 2038u
-.param t_frame_normal3     = 2058u
-.param t_decode_normal3    = 2081.5u
-.param t_sel_normal3       = 2083.5u
-.param t_frame_iref        = 2109u
-.param t_force_on          = 2131.5u
-.param t_read_normal3      = 2132.5u
-.param t_decode_iref       = 2132.5u
-.param t_sel_iref          = 2134.5u
-.param t_read_iref         = 2234.5u
-.param t_rst0              = 2254.5u
-.param t_force_off         = 2264.5u
-.param t_read_reset        = 2434.5u
-.param t_stop              = 2444.5u
+.param t_read_normal1      = 1537.5u
+.param t_decode_vbe        = 1537.5u
+.param t_sel_vbe           = 1539.5u
+.param t_read_vbe          = 1739.5u
+.param t_frame_normal2     = 1759.5u
+.param t_decode_normal2    = 1785u
+.param t_sel_normal2       = 1787u
+.param t_relay_on_b        = 1790u
+.param t_relay_off_b       = 1810u
+.param t_frame_vref_short  = 1814.5u
+.param t_read_normal2      = 1840u
+.param t_decode_vref_short = 1840u
+.param t_sel_vref_short    = 1842u
+.param t_read_vref_short   = 2042u
+.param t_frame_normal3     = 2062u
+.param t_decode_normal3    = 2087.5u
+.param t_sel_normal3       = 2089.5u
+.param t_frame_iref        = 2113u
+.param t_force_on          = 2137.5u
+.param t_read_normal3      = 2138.5u
+.param t_decode_iref       = 2138.5u
+.param t_sel_iref          = 2140.5u
+.param t_read_iref         = 2240.5u
+.param t_rst0              = 2260.5u
+.param t_force_off         = 2270.5u
+.param t_read_reset        = 2440.5u
+.param t_stop              = 2450.5u
 
 * ----------------------------------------------------------------------------
 * Tester clock, data and reset at vddl
 * ----------------------------------------------------------------------------
 vtm_sck  tm_sck_drive  0  pwl(
-+         0u      0        417u      0    417.005u {vddl}      417.5u {vddl}
++         0u      0        415u      0    415.005u {vddl}      415.5u {vddl}
++   415.505u      0        416u      0    416.005u {vddl}      416.5u {vddl}
++   416.505u      0        417u      0    417.005u {vddl}      417.5u {vddl}
 +   417.505u      0        418u      0    418.005u {vddl}      418.5u {vddl}
 +   418.505u      0        419u      0    419.005u {vddl}      419.5u {vddl}
 +   419.505u      0        420u      0    420.005u {vddl}      420.5u {vddl}
@@ -105,7 +107,9 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1486.005u      0     1486.5u      0   1486.505u {vddl}       1487u {vddl}
 +  1487.005u      0     1487.5u      0   1487.505u {vddl}       1488u {vddl}
 +  1488.005u      0     1488.5u      0   1488.505u {vddl}       1489u {vddl}
-+  1489.005u      0     1512.5u      0   1512.505u {vddl}       1513u {vddl}
++  1489.005u      0     1489.5u      0   1489.505u {vddl}       1490u {vddl}
++  1490.005u      0     1490.5u      0   1490.505u {vddl}       1491u {vddl}
++  1491.005u      0     1512.5u      0   1512.505u {vddl}       1513u {vddl}
 +  1513.005u      0     1513.5u      0   1513.505u {vddl}       1514u {vddl}
 +  1514.005u      0     1514.5u      0   1514.505u {vddl}       1515u {vddl}
 +  1515.005u      0     1515.5u      0   1515.505u {vddl}       1516u {vddl}
@@ -132,9 +136,9 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1536.005u      0     1536.5u      0   1536.505u {vddl}       1537u {vddl}
 +  1537.005u      0     1537.5u      0   1537.505u {vddl}       1538u {vddl}
 +  1538.005u      0     1538.5u      0   1538.505u {vddl}       1539u {vddl}
-+  1539.005u      0       1758u      0   1758.005u {vddl}     1758.5u {vddl}
-+  1758.505u      0       1759u      0   1759.005u {vddl}     1759.5u {vddl}
-+  1759.505u      0       1760u      0   1760.005u {vddl}     1760.5u {vddl}
++  1539.005u      0     1539.5u      0   1539.505u {vddl}       1540u {vddl}
++  1540.005u      0     1540.5u      0   1540.505u {vddl}       1541u {vddl}
++  1541.005u      0       1760u      0   1760.005u {vddl}     1760.5u {vddl}
 +  1760.505u      0       1761u      0   1761.005u {vddl}     1761.5u {vddl}
 +  1761.505u      0       1762u      0   1762.005u {vddl}     1762.5u {vddl}
 +  1762.505u      0       1763u      0   1763.005u {vddl}     1763.5u {vddl}
@@ -159,9 +163,11 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1781.505u      0       1782u      0   1782.005u {vddl}     1782.5u {vddl}
 +  1782.505u      0       1783u      0   1783.005u {vddl}     1783.5u {vddl}
 +  1783.505u      0       1784u      0   1784.005u {vddl}     1784.5u {vddl}
-+  1784.505u      0       1813u      0   1813.005u {vddl}     1813.5u {vddl}
-+  1813.505u      0       1814u      0   1814.005u {vddl}     1814.5u {vddl}
-+  1814.505u      0       1815u      0   1815.005u {vddl}     1815.5u {vddl}
++  1784.505u      0       1785u      0   1785.005u {vddl}     1785.5u {vddl}
++  1785.505u      0       1786u      0   1786.005u {vddl}     1786.5u {vddl}
++  1786.505u      0       1787u      0   1787.005u {vddl}     1787.5u {vddl}
++  1787.505u      0       1788u      0   1788.005u {vddl}     1788.5u {vddl}
++  1788.505u      0       1815u      0   1815.005u {vddl}     1815.5u {vddl}
 +  1815.505u      0       1816u      0   1816.005u {vddl}     1816.5u {vddl}
 +  1816.505u      0       1817u      0   1817.005u {vddl}     1817.5u {vddl}
 +  1817.505u      0       1818u      0   1818.005u {vddl}     1818.5u {vddl}
@@ -186,11 +192,11 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1836.505u      0       1837u      0   1837.005u {vddl}     1837.5u {vddl}
 +  1837.505u      0       1838u      0   1838.005u {vddl}     1838.5u {vddl}
 +  1838.505u      0       1839u      0   1839.005u {vddl}     1839.5u {vddl}
-+  1839.505u      0     2058.5u      0   2058.505u {vddl}       2059u {vddl}
-+  2059.005u      0     2059.5u      0   2059.505u {vddl}       2060u {vddl}
-+  2060.005u      0     2060.5u      0   2060.505u {vddl}       2061u {vddl}
-+  2061.005u      0     2061.5u      0   2061.505u {vddl}       2062u {vddl}
-+  2062.005u      0     2062.5u      0   2062.505u {vddl}       2063u {vddl}
++  1839.505u      0       1840u      0   1840.005u {vddl}     1840.5u {vddl}
++  1840.505u      0       1841u      0   1841.005u {vddl}     1841.5u {vddl}
++  1841.505u      0       1842u      0   1842.005u {vddl}     1842.5u {vddl}
++  1842.505u      0       1843u      0   1843.005u {vddl}     1843.5u {vddl}
++  1843.505u      0     2062.5u      0   2062.505u {vddl}       2063u {vddl}
 +  2063.005u      0     2063.5u      0   2063.505u {vddl}       2064u {vddl}
 +  2064.005u      0     2064.5u      0   2064.505u {vddl}       2065u {vddl}
 +  2065.005u      0     2065.5u      0   2065.505u {vddl}       2066u {vddl}
@@ -213,11 +219,13 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  2082.005u      0     2082.5u      0   2082.505u {vddl}       2083u {vddl}
 +  2083.005u      0     2083.5u      0   2083.505u {vddl}       2084u {vddl}
 +  2084.005u      0     2084.5u      0   2084.505u {vddl}       2085u {vddl}
-+  2085.005u      0     2109.5u      0   2109.505u {vddl}       2110u {vddl}
-+  2110.005u      0     2110.5u      0   2110.505u {vddl}       2111u {vddl}
-+  2111.005u      0     2111.5u      0   2111.505u {vddl}       2112u {vddl}
-+  2112.005u      0     2112.5u      0   2112.505u {vddl}       2113u {vddl}
-+  2113.005u      0     2113.5u      0   2113.505u {vddl}       2114u {vddl}
++  2085.005u      0     2085.5u      0   2085.505u {vddl}       2086u {vddl}
++  2086.005u      0     2086.5u      0   2086.505u {vddl}       2087u {vddl}
++  2087.005u      0     2087.5u      0   2087.505u {vddl}       2088u {vddl}
++  2088.005u      0     2088.5u      0   2088.505u {vddl}       2089u {vddl}
++  2089.005u      0     2089.5u      0   2089.505u {vddl}       2090u {vddl}
++  2090.005u      0     2090.5u      0   2090.505u {vddl}       2091u {vddl}
++  2091.005u      0     2113.5u      0   2113.505u {vddl}       2114u {vddl}
 +  2114.005u      0     2114.5u      0   2114.505u {vddl}       2115u {vddl}
 +  2115.005u      0     2115.5u      0   2115.505u {vddl}       2116u {vddl}
 +  2116.005u      0     2116.5u      0   2116.505u {vddl}       2117u {vddl}
@@ -240,48 +248,61 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  2133.005u      0     2133.5u      0   2133.505u {vddl}       2134u {vddl}
 +  2134.005u      0     2134.5u      0   2134.505u {vddl}       2135u {vddl}
 +  2135.005u      0     2135.5u      0   2135.505u {vddl}       2136u {vddl}
-+  2136.005u      0
++  2136.005u      0     2136.5u      0   2136.505u {vddl}       2137u {vddl}
++  2137.005u      0     2137.5u      0   2137.505u {vddl}       2138u {vddl}
++  2138.005u      0     2138.5u      0   2138.505u {vddl}       2139u {vddl}
++  2139.005u      0     2139.5u      0   2139.505u {vddl}       2140u {vddl}
++  2140.005u      0     2140.5u      0   2140.505u {vddl}       2141u {vddl}
++  2141.005u      0     2141.5u      0   2141.505u {vddl}       2142u {vddl}
++  2142.005u      0
 + )
 
 vtm_sdi  tm_sdi_drive  0  pwl(
-+         0u      0      417.5u      0    417.505u {vddl}      418.5u {vddl}
-+   418.505u      0      419.5u      0    419.505u {vddl}      421.5u {vddl}
-+   421.505u      0      422.5u      0    422.505u {vddl}      423.5u {vddl}
-+   423.505u      0      426.5u      0    426.505u {vddl}      430.5u {vddl}
-+   430.505u      0      434.5u      0    434.505u {vddl}      435.5u {vddl}
-+   435.505u      0       1463u      0   1463.005u {vddl}       1464u {vddl}
++         0u      0      415.5u      0    415.505u {vddl}      416.5u {vddl}
++   416.505u      0      417.5u      0    417.505u {vddl}      419.5u {vddl}
++   419.505u      0      420.5u      0    420.505u {vddl}      421.5u {vddl}
++   421.505u      0      424.5u      0    424.505u {vddl}      428.5u {vddl}
++   428.505u      0      432.5u      0    432.505u {vddl}      433.5u {vddl}
++   433.505u      0      439.5u      0    439.505u {vddl}      443.5u {vddl}
++   443.505u      0       1463u      0   1463.005u {vddl}       1464u {vddl}
 +  1464.005u      0       1465u      0   1465.005u {vddl}       1467u {vddl}
 +  1467.005u      0       1468u      0   1468.005u {vddl}       1469u {vddl}
 +  1469.005u      0       1472u      0   1472.005u {vddl}       1476u {vddl}
-+  1476.005u      0       1513u      0   1513.005u {vddl}       1514u {vddl}
++  1476.005u      0       1487u      0   1487.005u {vddl}       1491u {vddl}
++  1491.005u      0       1513u      0   1513.005u {vddl}       1514u {vddl}
 +  1514.005u      0       1515u      0   1515.005u {vddl}       1517u {vddl}
 +  1517.005u      0       1518u      0   1518.005u {vddl}       1519u {vddl}
 +  1519.005u      0       1522u      0   1522.005u {vddl}       1526u {vddl}
 +  1526.005u      0       1531u      0   1531.005u {vddl}       1532u {vddl}
-+  1532.005u      0     1758.5u      0   1758.505u {vddl}     1759.5u {vddl}
-+  1759.505u      0     1760.5u      0   1760.505u {vddl}     1762.5u {vddl}
-+  1762.505u      0     1763.5u      0   1763.505u {vddl}     1764.5u {vddl}
-+  1764.505u      0     1767.5u      0   1767.505u {vddl}     1771.5u {vddl}
-+  1771.505u      0     1813.5u      0   1813.505u {vddl}     1814.5u {vddl}
-+  1814.505u      0     1815.5u      0   1815.505u {vddl}     1817.5u {vddl}
-+  1817.505u      0     1818.5u      0   1818.505u {vddl}     1819.5u {vddl}
-+  1819.505u      0     1822.5u      0   1822.505u {vddl}     1826.5u {vddl}
-+  1826.505u      0     1830.5u      0   1830.505u {vddl}     1831.5u {vddl}
-+  1831.505u      0       2059u      0   2059.005u {vddl}       2060u {vddl}
-+  2060.005u      0       2061u      0   2061.005u {vddl}       2063u {vddl}
-+  2063.005u      0       2064u      0   2064.005u {vddl}       2065u {vddl}
-+  2065.005u      0       2068u      0   2068.005u {vddl}       2072u {vddl}
-+  2072.005u      0       2110u      0   2110.005u {vddl}       2111u {vddl}
-+  2111.005u      0       2112u      0   2112.005u {vddl}       2114u {vddl}
-+  2114.005u      0       2115u      0   2115.005u {vddl}       2116u {vddl}
-+  2116.005u      0       2119u      0   2119.005u {vddl}       2123u {vddl}
-+  2123.005u      0       2127u      0   2127.005u {vddl}       2129u {vddl}
-+  2129.005u      0
++  1532.005u      0       1537u      0   1537.005u {vddl}       1541u {vddl}
++  1541.005u      0     1760.5u      0   1760.505u {vddl}     1761.5u {vddl}
++  1761.505u      0     1762.5u      0   1762.505u {vddl}     1764.5u {vddl}
++  1764.505u      0     1765.5u      0   1765.505u {vddl}     1766.5u {vddl}
++  1766.505u      0     1769.5u      0   1769.505u {vddl}     1773.5u {vddl}
++  1773.505u      0     1784.5u      0   1784.505u {vddl}     1788.5u {vddl}
++  1788.505u      0     1815.5u      0   1815.505u {vddl}     1816.5u {vddl}
++  1816.505u      0     1817.5u      0   1817.505u {vddl}     1819.5u {vddl}
++  1819.505u      0     1820.5u      0   1820.505u {vddl}     1821.5u {vddl}
++  1821.505u      0     1824.5u      0   1824.505u {vddl}     1828.5u {vddl}
++  1828.505u      0     1832.5u      0   1832.505u {vddl}     1833.5u {vddl}
++  1833.505u      0     1839.5u      0   1839.505u {vddl}     1843.5u {vddl}
++  1843.505u      0       2063u      0   2063.005u {vddl}       2064u {vddl}
++  2064.005u      0       2065u      0   2065.005u {vddl}       2067u {vddl}
++  2067.005u      0       2068u      0   2068.005u {vddl}       2069u {vddl}
++  2069.005u      0       2072u      0   2072.005u {vddl}       2076u {vddl}
++  2076.005u      0       2087u      0   2087.005u {vddl}       2091u {vddl}
++  2091.005u      0       2114u      0   2114.005u {vddl}       2115u {vddl}
++  2115.005u      0       2116u      0   2116.005u {vddl}       2118u {vddl}
++  2118.005u      0       2119u      0   2119.005u {vddl}       2120u {vddl}
++  2120.005u      0       2123u      0   2123.005u {vddl}       2127u {vddl}
++  2127.005u      0       2131u      0   2131.005u {vddl}       2133u {vddl}
++  2133.005u      0       2138u      0   2138.005u {vddl}       2142u {vddl}
++  2142.005u      0
 + )
 
 vtm_rst_n  tm_rst_n_drive  0  pwl(
-+         0u      0         60u      0     60.005u {vddl}     2254.5u {vddl}
-+  2254.505u      0
++         0u      0         60u      0     60.005u {vddl}     2260.5u {vddl}
++  2260.505u      0
 + )
 
 * tester output resistance
@@ -294,13 +315,13 @@ rtm_rst_n  tm_rst_n_drive  tm_rst_n  100
 * ----------------------------------------------------------------------------
 vrelay_pre  relay_pre  0  pwl(
 +         0u      0        390u      0    390.005u      1        410u      1
-+   410.005u      0       1786u      0   1786.005u      1       1806u      1
-+  1806.005u      0
++   410.005u      0       1790u      0   1790.005u      1       1810u      1
++  1810.005u      0
 + )
 
 vrelay_force  relay_force  0  pwl(
-+         0u      0     2131.5u      0   2131.505u      1     2264.5u      1
-+  2264.505u      0
++         0u      0     2137.5u      0   2137.505u      1     2270.5u      1
++  2270.505u      0
 + )
 
 vtrack  track  0  pwl(
