@@ -26,6 +26,49 @@ $(COSIM_LIB): $(COSIM_SRC)
 	mv $(COSIM_DIR)/.so $@
 
 # ----------------------------------------------------------------------------
+# Controller bench, reset test and flow
+# ----------------------------------------------------------------------------
+# Each writes into the run folder that signoff gives it, or else build/NAME.
+# LOGIC_MODEL names the real-number model that the logic bench compiles.
+LOGIC_MODEL ?= $(ROOT)/rtl/pufref_model.sv
+IVERILOG    ?= iverilog -g2012
+VVP         ?= vvp -n
+CELL_DIR    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CELL_TT_LIB := $(CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RUN_DIR      = $(or $(SIGNOFF_DIR),$(ROOT)/build/$@)
+
+.PHONY: logic reset flow
+
+# The benches print their count last, and only once every case has run.
+logic:
+	@mkdir -p $(RUN_DIR)
+	@$(IVERILOG) -I $(ROOT) -o $(RUN_DIR)/logic.vvp $(ROOT)/rtl/pufref_tmctl.sv $(LOGIC_MODEL) \
+	    $(ROOT)/rtl/pufref_tmctl_bench.sv
+	@$(VVP) $(RUN_DIR)/logic.vvp > $(RUN_DIR)/logic.log; status=$$?; cat $(RUN_DIR)/logic.log; \
+	test $$status -eq 0 && tail -n 1 $(RUN_DIR)/logic.log | grep -q '^failures = [0-9][0-9]*$$' \
+	    || { echo "logic: the bench did not reach its end" >&2; exit 1; }
+
+# The gate-level copy is mapped with the typical Liberty and simulated with
+# the kit's functional cell models.
+reset:
+	@mkdir -p $(RUN_DIR)
+	@yosys -q -l $(RUN_DIR)/yosys.log -p "read_verilog -sv $(ROOT)/rtl/pufref_tmctl.sv; \
+	    synth -top pufref_tmctl -flatten; dfflibmap -liberty $(CELL_TT_LIB); \
+	    abc -liberty $(CELL_TT_LIB); opt_clean -purge; rename pufref_tmctl pufref_tmctl_gates; \
+	    write_verilog -noattr -noexpr $(RUN_DIR)/pufref_tmctl_gates.v"
+	@$(IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(RUN_DIR)/reset.vvp \
+	    $(CELL_DIR)/verilog/primitives.v $(CELL_DIR)/verilog/sky130_fd_sc_hd.v \
+	    $(RUN_DIR)/pufref_tmctl_gates.v $(ROOT)/rtl/pufref_tmctl.sv $(ROOT)/rtl/pufref_tmctl_reset.sv
+	@$(VVP) $(RUN_DIR)/reset.vvp > $(RUN_DIR)/reset.log; status=$$?; cat $(RUN_DIR)/reset.log; \
+	test $$status -eq 0 && tail -n 1 $(RUN_DIR)/reset.log | grep -q '^unknowns = [0-9][0-9]*$$' \
+	    || { echo "reset: the test did not reach its end" >&2; exit 1; }; \
+	grep -q '^gate_mismatches = 0$$' $(RUN_DIR)/reset.log \
+	    || { echo "reset: the gate-level copy differs from the RTL" >&2; exit 1; }
+
+flow:
+	@$(ROOT)/flow/run.sh
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 MAGIC      ?= magic
