@@ -226,3 +226,48 @@ the first point (tt and ff_hot) and at every step at ss_cold, and the bench
 refused to print. The core now settles for 300 us and each step for 120 us.
 The bench also swept the supply without using the corner's own vdd, and now
 starts the core at that supply before it steps from 3.0 to 3.6 V.
+
+7 Test-mode controller
+======================
+
+7.1 Check bits of the frame
+---------------------------
+
+With the key alone in front of the mode and trim, one lost or extra tm_sck
+edge could decode as another mode, for example a mode 1 frame that lost one
+of its first three mode edges as mode 2 (design review P2). The frame now
+ends in a fixed 01 trailer. A shifted frame then ends in 00, or in 11
+against the high tm_sdi of the gap, and is refused. The complement of the
+mode and trim was also tried as the check. A scratch enumeration took every
+single lost or extra edge at every bit of all 256 mode and trim words, after
+a reset, after a decoded frame and after long runs of 1, with and without a
+next frame (79,872 cases). The complement decoded a wrong word in 4,590 of
+them, for example mode 0 with trim 1 read as trim 0 after an extra edge at
+the 15th key bit, where the duplicated 0 and the shift turn the word and its
+complement into another word and its complement. The trailer decoded none,
+and the logic bench now repeats the enumeration on the RTL.
+
+7.2 Frame lost after a stopped partial frame
+--------------------------------------------
+
+The controller cleared its window on each decode. A frame cut short by a
+stopped clock can be completed by the head of the next frame, since the key
+is followed by bits that the next key supplies (a partial frame of 24 bits
+takes the next key's 01 as its trailer). That stale frame decoded, and the
+cleared window then dropped the new frame, which never decoded. The logic
+bench counted 144 misses in its stop_mid_frame case. The window is now kept
+on a decode, so the new frame decodes on its own last edge. The stale decode
+still drops the selects, and the 0 that follows it within two edges drops
+its pending select, so the partial frame's mode never rises.
+
+7.3 Hold buffers from the clock uncertainty
+-------------------------------------------
+
+The first constraints set a clock uncertainty of 0.5 ns for setup and hold
+alike. The stock flow then found 32 endpoints with hold violations on the
+shift register at the fast corner and inserted 66 hold buffers, 710 um2 of
+the 1,938 um2 of cells. A single tester clock needs no hold margin for
+jitter, so hold now takes 0.1 ns of uncertainty and the flow a hold margin
+of 0.1 ns. No hold buffer is inserted, the cells take 1,277 um2 with 50 tap
+cells, and the hold slack with the 5 % derate is 0.10 ns at the fast Liberty
+and 0.56 ns at the slow one (flow bench).
