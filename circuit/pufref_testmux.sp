@@ -156,8 +156,10 @@ xpre_cur_enb  en_iref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=8  l=8
 * switch on. Out of current mode it flows through the diode switch into a
 * pnp like Q3, whose emitter the VBE channel reads. That pnp carries I0,
 * half of Q3's current, so the VBE reading lies (kT/q) ln 2 below Q3's VBE.
-* Both paths are off for about 50 ns in each flip, and rep_out then swings
-* between 0.3 and 2.5 V, but the cascode keeps the units saturated.
+* In each flip both paths can be off for up to 0.5 us, as the interlock
+* lets the current gate move only as fast as the VREF_RAW gate. rep_out then
+* rises to about 2.8 V at 3.0 V and -40 C and the cascode leaves saturation
+* for that time, which puts about 6 fC on vpg.
 
 * core unit, long L for Vt matching
 xrep_unita  rep_mida   vpg        vdda       vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5     l=20   ad=1.45    as=1.45    pd=10.58  ps=10.58
