@@ -22,10 +22,15 @@ let check_index = length(time) - 1
 * last time outside the 1 % band, counted from the start of the ramp
 let outside = abs(v(vref) - vref_final) gt (0.01 * vref_final)
 let t_last  = vecmax(time * outside)
+* overshoot, the highest VREF of the whole run
 if $?core_good
   wrdata startup.csv v(vref) v(vdda)
-  let startup_us = (t_last - t_ramp0) * 1e6
+  let startup_us   = (t_last - t_ramp0) * 1e6
+  let vref_peak_mv = vref_peak * 1000
+  let overshoot_mv = (vref_peak - vref_final) * 1000
   echo "startup_us = $&startup_us"
+  echo "vref_peak_mv = $&vref_peak_mv"
+  echo "overshoot_mv = $&overshoot_mv"
 end
 .endc
 .end

@@ -31,10 +31,11 @@ xng1  ng1   vng   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10   l=2   ad=2.9 
 * ----------------------------------------------------------------------------
 * NMOS cascode gate vnc
 * ----------------------------------------------------------------------------
-xpn1  pn1   vpg   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpn2  pn2   vpg   pn1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpn3  pn3   vpg   pn2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpn4  vnc   vpc   pn3   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+* One short device, since vnc needs no matching. It has 16 um2 of gate on
+* vpg where a matched unit has 300, and 0.75 of the unit's W/L since short
+* devices carry more.
+xpn1  pn1   vpg   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=16  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xpn4  vnc   vpc   pn1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * long diode sets vnc one sink VDS above the cascode's VGS, sized for
 * 2 uA a sink at ff_hot
@@ -48,6 +49,6 @@ cw2   vng   vss   15f
 cw3   vnc   vss   10f
 cw4   ng1   vss   2f
 cw5   pg3   vss   2f
-cw6   pn3   vss   2f
+cw6   pn1   vss   2f
 
 .ends pufref_cbias
