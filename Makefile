@@ -154,12 +154,12 @@ mismatch-300:
 # The shortest bench of each block at the crossings of bench/crossings.toml:
 # core for the drawn core, startup and dead for the start-up, compliance for
 # the cascode bias and sinks, pm and psrr for the buffer, idd for the whole
-# circuit, top for the test mux and supply for the R1-side NMOS.
+# circuit, top and seq for the test mux and supply for the R1-side NMOS.
 CROSSINGS_OUT := build/crossings
 .PHONY: crossings
 
 crossings: cosim lists
-	signoff sim bench/crossings.toml core startup dead compliance pm psrr idd top supply -j 2 \
+	signoff sim bench/crossings.toml core startup dead compliance pm psrr idd top seq supply -j 2 \
 	    --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1; status=$$?; \
 	cat $(CROSSINGS_OUT).log; \
 	exit $$status

@@ -361,3 +361,47 @@ jitter, so hold now takes 0.1 ns of uncertainty and the flow a hold margin
 of 0.1 ns. No hold buffer is inserted, the cells take 1,277 um2 with 50 tap
 cells, and the hold slack with the 5 % derate is 0.10 ns at the fast Liberty
 and 0.56 ns at the slow one (flow bench).
+
+9 Test-mode shift
+=================
+
+The stretch row on the VREF shift in test mode (0.5 mV) reads 1.37 mV at tt,
+1.87 mV at ss_cold and 0.93 mV at ff_hot on the extracted core (top bench).
+In VREF_RAW mode the tester's 1 Gohm draws about 1.2 nA from VREF_RAW, whose
+output resistance is R2 plus Q3's 1/gm, 1.16 Mohm at tt and 1.57 Mohm at
+ss_cold (leakage bench). The buffered VREF follows VREF_RAW. Three attempts
+were simulated at tt, ss_cold and ff_hot with the top bench, each in a
+scratch copy that was not kept. None meets the row within the block's
+budgets, so the row stays printed as unmet.
+
+9.1 Output branch at three times its current
+--------------------------------------------
+
+The output copy was raised from two to six units and R2 split into three
+parallel chains of 23 units, so the branch carries 1.5 uA through a third
+of the resistance (schematic core, ``--schematic``). The shift fell to
+0.47 mV at tt, 0.64 mV at ss_cold and 0.32 mV at ff_hot, still over the
+row at ss_cold. The supply current rose from 4.26 to 5.26 uA at tt, twice
+the output branch's 0.5 uA budget, and VREF moved to 1237.7 mV, which would
+need a new R2 ratio and a new layout of the core.
+
+9.2 VREF_RAW read from a replica of the output branch
+-----------------------------------------------------
+
+A second output branch (two units, cascodes, 23 units of R2 and a pnp like
+Q3), always on, fed the VREF_RAW gate in place of the core's node. The
+shift fell below 0.001 mV at every corner and the VREF_RAW readback read
+1.39, 1.90 and 0.97 mV against the core's node. The test path then drew
+0.77 uA at tt against its 0.3 uA budget, and the pin reads a copy whose
+mismatch to the real VREF_RAW is not part of the reading.
+
+9.3 Compensation of the tester's load
+-------------------------------------
+
+A current of VREF_RAW over 1 Gohm, steered into VREF_RAW in mode 2, would
+cancel the shift for that one tester. It was worked by hand and not
+simulated. A PTAT source of 1.2 nA at tt gives 0.68 nA at ss_cold and
+2.3 nA at ff_hot against the 1.2 nA the load draws at every corner, which
+leaves +0.8 mV and -0.9 mV, and a tester of 10 Gohm would see a shift of
+1.2 mV from the compensation alone. The shift would then depend on the
+instrument, which a reference must not do.
