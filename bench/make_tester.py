@@ -63,7 +63,9 @@ RELEASE_TO_DECODE = 30_000
 PIN_AFTER_MODE0  = 5_000
 QUIET_AFTER_VREF = 50_000
 
-# The 1.0 V force of mode 3 starts in mode 0 and is held after the exit
+# The 1.0 V force of mode 3 starts in mode 0 and is held after the exit.
+# The same source pre-drives the pin before mode 1, because the replica
+# charges a pin left below VBE at I0 alone, 0.27 ms for 50 pF at ss_cold.
 FORCE_LEAD = 1_000
 FORCE_HOLD = 10_000
 
@@ -113,10 +115,12 @@ def schedule():
 
     Each test mode is entered from normal mode and left back to it, with a
     reading after every change. Every spacing the tester rules allow is
-    used at its tightest: the mode 2 frame comes the longest allowed time
-    after the relay opens, the second pre-drive starts the shortest allowed
-    time after mode 1 is left, and mode 1, and later the mode 3 force,
-    follow mode 2 after the shortest allowed quiet time.
+    used at its tightest: each mode 1 and mode 2 frame comes the longest
+    allowed time after its pre-drive relay opens, mode 1 is pre-driven to
+    the lowest allowed 1.0 V, the second mode 2 pre-drive starts the
+    shortest allowed time after mode 1 is left, and the mode 1 pre-drive,
+    and later the mode 3 force, follow mode 2 after the shortest allowed
+    quiet time.
     """
     times = {}
     frames = []
@@ -129,9 +133,12 @@ def schedule():
     start = mode_change(times, frames, "vref", start_for_decode(decode), MODE_VREF, DWELL_VREF)
     mode_change(times, frames, "normal1", start, MODE_NORMAL, 0)
 
-    # VBE at the end of the quiet time, read in normal mode just before it
-    decode = times["t_decode_normal1"] + QUIET_AFTER_VREF
-    times["t_read_normal1"] = decode
+    # pre-drive to the lowest allowed VBE entry level at the end of the
+    # quiet time, read in normal mode just before it, then VBE
+    times["t_read_normal1"]  = times["t_decode_normal1"] + QUIET_AFTER_VREF
+    times["t_vbe_pre_on"]    = times["t_read_normal1"]
+    times["t_vbe_pre_off"]   = times["t_vbe_pre_on"] + RELAY_CLOSED
+    decode = times["t_vbe_pre_off"] + RELEASE_TO_DECODE
     start = mode_change(times, frames, "vbe", start_for_decode(decode), MODE_VBE, DWELL_VBE)
     mode_change(times, frames, "normal2", start, MODE_NORMAL, 0)
 
@@ -197,8 +204,9 @@ def relay_levels(times):
 
 
 def force_levels(times):
-    """Force relay control changes as (time, level)."""
-    return [(times["t_force_on"], 1), (times["t_force_off"], 0)]
+    """Force relay control changes as (time, level), the VBE pre-drive first."""
+    return [(times["t_vbe_pre_on"], 1), (times["t_vbe_pre_off"], 0),
+            (times["t_force_on"], 1), (times["t_force_off"], 0)]
 
 
 def track_levels(times):

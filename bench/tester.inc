@@ -18,34 +18,36 @@
 .param t_frame_normal1     = 1462u
 .param t_decode_normal1    = 1487.5u
 .param t_sel_normal1       = 1489.5u
-.param t_frame_vbe         = 1512u
 .param t_read_normal1      = 1537.5u
-.param t_decode_vbe        = 1537.5u
-.param t_sel_vbe           = 1539.5u
-.param t_read_vbe          = 1739.5u
-.param t_frame_normal2     = 1759.5u
-.param t_decode_normal2    = 1785u
-.param t_sel_normal2       = 1787u
-.param t_relay_on_b        = 1790u
-.param t_relay_off_b       = 1810u
-.param t_frame_vref_short  = 1814.5u
-.param t_read_normal2      = 1840u
-.param t_decode_vref_short = 1840u
-.param t_sel_vref_short    = 1842u
-.param t_read_vref_short   = 2042u
-.param t_frame_normal3     = 2062u
-.param t_decode_normal3    = 2087.5u
-.param t_sel_normal3       = 2089.5u
-.param t_frame_iref        = 2113u
-.param t_force_on          = 2137.5u
-.param t_read_normal3      = 2138.5u
-.param t_decode_iref       = 2138.5u
-.param t_sel_iref          = 2140.5u
-.param t_read_iref         = 2240.5u
-.param t_rst0              = 2260.5u
-.param t_force_off         = 2270.5u
-.param t_read_reset        = 2440.5u
-.param t_stop              = 2450.5u
+.param t_vbe_pre_on        = 1537.5u
+.param t_vbe_pre_off       = 1557.5u
+.param t_frame_vbe         = 1562u
+.param t_decode_vbe        = 1587.5u
+.param t_sel_vbe           = 1589.5u
+.param t_read_vbe          = 1789.5u
+.param t_frame_normal2     = 1809.5u
+.param t_decode_normal2    = 1835u
+.param t_sel_normal2       = 1837u
+.param t_relay_on_b        = 1840u
+.param t_relay_off_b       = 1860u
+.param t_frame_vref_short  = 1864.5u
+.param t_read_normal2      = 1890u
+.param t_decode_vref_short = 1890u
+.param t_sel_vref_short    = 1892u
+.param t_read_vref_short   = 2092u
+.param t_frame_normal3     = 2112u
+.param t_decode_normal3    = 2137.5u
+.param t_sel_normal3       = 2139.5u
+.param t_frame_iref        = 2163u
+.param t_force_on          = 2187.5u
+.param t_read_normal3      = 2188.5u
+.param t_decode_iref       = 2188.5u
+.param t_sel_iref          = 2190.5u
+.param t_read_iref         = 2290.5u
+.param t_rst0              = 2310.5u
+.param t_force_off         = 2320.5u
+.param t_read_reset        = 2490.5u
+.param t_stop              = 2500.5u
 
 * ----------------------------------------------------------------------------
 * Tester clock, data and reset at vddl
@@ -109,65 +111,41 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1488.005u      0     1488.5u      0   1488.505u {vddl}       1489u {vddl}
 +  1489.005u      0     1489.5u      0   1489.505u {vddl}       1490u {vddl}
 +  1490.005u      0     1490.5u      0   1490.505u {vddl}       1491u {vddl}
-+  1491.005u      0     1512.5u      0   1512.505u {vddl}       1513u {vddl}
-+  1513.005u      0     1513.5u      0   1513.505u {vddl}       1514u {vddl}
-+  1514.005u      0     1514.5u      0   1514.505u {vddl}       1515u {vddl}
-+  1515.005u      0     1515.5u      0   1515.505u {vddl}       1516u {vddl}
-+  1516.005u      0     1516.5u      0   1516.505u {vddl}       1517u {vddl}
-+  1517.005u      0     1517.5u      0   1517.505u {vddl}       1518u {vddl}
-+  1518.005u      0     1518.5u      0   1518.505u {vddl}       1519u {vddl}
-+  1519.005u      0     1519.5u      0   1519.505u {vddl}       1520u {vddl}
-+  1520.005u      0     1520.5u      0   1520.505u {vddl}       1521u {vddl}
-+  1521.005u      0     1521.5u      0   1521.505u {vddl}       1522u {vddl}
-+  1522.005u      0     1522.5u      0   1522.505u {vddl}       1523u {vddl}
-+  1523.005u      0     1523.5u      0   1523.505u {vddl}       1524u {vddl}
-+  1524.005u      0     1524.5u      0   1524.505u {vddl}       1525u {vddl}
-+  1525.005u      0     1525.5u      0   1525.505u {vddl}       1526u {vddl}
-+  1526.005u      0     1526.5u      0   1526.505u {vddl}       1527u {vddl}
-+  1527.005u      0     1527.5u      0   1527.505u {vddl}       1528u {vddl}
-+  1528.005u      0     1528.5u      0   1528.505u {vddl}       1529u {vddl}
-+  1529.005u      0     1529.5u      0   1529.505u {vddl}       1530u {vddl}
-+  1530.005u      0     1530.5u      0   1530.505u {vddl}       1531u {vddl}
-+  1531.005u      0     1531.5u      0   1531.505u {vddl}       1532u {vddl}
-+  1532.005u      0     1532.5u      0   1532.505u {vddl}       1533u {vddl}
-+  1533.005u      0     1533.5u      0   1533.505u {vddl}       1534u {vddl}
-+  1534.005u      0     1534.5u      0   1534.505u {vddl}       1535u {vddl}
-+  1535.005u      0     1535.5u      0   1535.505u {vddl}       1536u {vddl}
-+  1536.005u      0     1536.5u      0   1536.505u {vddl}       1537u {vddl}
-+  1537.005u      0     1537.5u      0   1537.505u {vddl}       1538u {vddl}
-+  1538.005u      0     1538.5u      0   1538.505u {vddl}       1539u {vddl}
-+  1539.005u      0     1539.5u      0   1539.505u {vddl}       1540u {vddl}
-+  1540.005u      0     1540.5u      0   1540.505u {vddl}       1541u {vddl}
-+  1541.005u      0       1760u      0   1760.005u {vddl}     1760.5u {vddl}
-+  1760.505u      0       1761u      0   1761.005u {vddl}     1761.5u {vddl}
-+  1761.505u      0       1762u      0   1762.005u {vddl}     1762.5u {vddl}
-+  1762.505u      0       1763u      0   1763.005u {vddl}     1763.5u {vddl}
-+  1763.505u      0       1764u      0   1764.005u {vddl}     1764.5u {vddl}
-+  1764.505u      0       1765u      0   1765.005u {vddl}     1765.5u {vddl}
-+  1765.505u      0       1766u      0   1766.005u {vddl}     1766.5u {vddl}
-+  1766.505u      0       1767u      0   1767.005u {vddl}     1767.5u {vddl}
-+  1767.505u      0       1768u      0   1768.005u {vddl}     1768.5u {vddl}
-+  1768.505u      0       1769u      0   1769.005u {vddl}     1769.5u {vddl}
-+  1769.505u      0       1770u      0   1770.005u {vddl}     1770.5u {vddl}
-+  1770.505u      0       1771u      0   1771.005u {vddl}     1771.5u {vddl}
-+  1771.505u      0       1772u      0   1772.005u {vddl}     1772.5u {vddl}
-+  1772.505u      0       1773u      0   1773.005u {vddl}     1773.5u {vddl}
-+  1773.505u      0       1774u      0   1774.005u {vddl}     1774.5u {vddl}
-+  1774.505u      0       1775u      0   1775.005u {vddl}     1775.5u {vddl}
-+  1775.505u      0       1776u      0   1776.005u {vddl}     1776.5u {vddl}
-+  1776.505u      0       1777u      0   1777.005u {vddl}     1777.5u {vddl}
-+  1777.505u      0       1778u      0   1778.005u {vddl}     1778.5u {vddl}
-+  1778.505u      0       1779u      0   1779.005u {vddl}     1779.5u {vddl}
-+  1779.505u      0       1780u      0   1780.005u {vddl}     1780.5u {vddl}
-+  1780.505u      0       1781u      0   1781.005u {vddl}     1781.5u {vddl}
-+  1781.505u      0       1782u      0   1782.005u {vddl}     1782.5u {vddl}
-+  1782.505u      0       1783u      0   1783.005u {vddl}     1783.5u {vddl}
-+  1783.505u      0       1784u      0   1784.005u {vddl}     1784.5u {vddl}
-+  1784.505u      0       1785u      0   1785.005u {vddl}     1785.5u {vddl}
-+  1785.505u      0       1786u      0   1786.005u {vddl}     1786.5u {vddl}
-+  1786.505u      0       1787u      0   1787.005u {vddl}     1787.5u {vddl}
-+  1787.505u      0       1788u      0   1788.005u {vddl}     1788.5u {vddl}
-+  1788.505u      0       1815u      0   1815.005u {vddl}     1815.5u {vddl}
++  1491.005u      0     1562.5u      0   1562.505u {vddl}       1563u {vddl}
++  1563.005u      0     1563.5u      0   1563.505u {vddl}       1564u {vddl}
++  1564.005u      0     1564.5u      0   1564.505u {vddl}       1565u {vddl}
++  1565.005u      0     1565.5u      0   1565.505u {vddl}       1566u {vddl}
++  1566.005u      0     1566.5u      0   1566.505u {vddl}       1567u {vddl}
++  1567.005u      0     1567.5u      0   1567.505u {vddl}       1568u {vddl}
++  1568.005u      0     1568.5u      0   1568.505u {vddl}       1569u {vddl}
++  1569.005u      0     1569.5u      0   1569.505u {vddl}       1570u {vddl}
++  1570.005u      0     1570.5u      0   1570.505u {vddl}       1571u {vddl}
++  1571.005u      0     1571.5u      0   1571.505u {vddl}       1572u {vddl}
++  1572.005u      0     1572.5u      0   1572.505u {vddl}       1573u {vddl}
++  1573.005u      0     1573.5u      0   1573.505u {vddl}       1574u {vddl}
++  1574.005u      0     1574.5u      0   1574.505u {vddl}       1575u {vddl}
++  1575.005u      0     1575.5u      0   1575.505u {vddl}       1576u {vddl}
++  1576.005u      0     1576.5u      0   1576.505u {vddl}       1577u {vddl}
++  1577.005u      0     1577.5u      0   1577.505u {vddl}       1578u {vddl}
++  1578.005u      0     1578.5u      0   1578.505u {vddl}       1579u {vddl}
++  1579.005u      0     1579.5u      0   1579.505u {vddl}       1580u {vddl}
++  1580.005u      0     1580.5u      0   1580.505u {vddl}       1581u {vddl}
++  1581.005u      0     1581.5u      0   1581.505u {vddl}       1582u {vddl}
++  1582.005u      0     1582.5u      0   1582.505u {vddl}       1583u {vddl}
++  1583.005u      0     1583.5u      0   1583.505u {vddl}       1584u {vddl}
++  1584.005u      0     1584.5u      0   1584.505u {vddl}       1585u {vddl}
++  1585.005u      0     1585.5u      0   1585.505u {vddl}       1586u {vddl}
++  1586.005u      0     1586.5u      0   1586.505u {vddl}       1587u {vddl}
++  1587.005u      0     1587.5u      0   1587.505u {vddl}       1588u {vddl}
++  1588.005u      0     1588.5u      0   1588.505u {vddl}       1589u {vddl}
++  1589.005u      0     1589.5u      0   1589.505u {vddl}       1590u {vddl}
++  1590.005u      0     1590.5u      0   1590.505u {vddl}       1591u {vddl}
++  1591.005u      0       1810u      0   1810.005u {vddl}     1810.5u {vddl}
++  1810.505u      0       1811u      0   1811.005u {vddl}     1811.5u {vddl}
++  1811.505u      0       1812u      0   1812.005u {vddl}     1812.5u {vddl}
++  1812.505u      0       1813u      0   1813.005u {vddl}     1813.5u {vddl}
++  1813.505u      0       1814u      0   1814.005u {vddl}     1814.5u {vddl}
++  1814.505u      0       1815u      0   1815.005u {vddl}     1815.5u {vddl}
 +  1815.505u      0       1816u      0   1816.005u {vddl}     1816.5u {vddl}
 +  1816.505u      0       1817u      0   1817.005u {vddl}     1817.5u {vddl}
 +  1817.505u      0       1818u      0   1818.005u {vddl}     1818.5u {vddl}
@@ -191,41 +169,37 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  1835.505u      0       1836u      0   1836.005u {vddl}     1836.5u {vddl}
 +  1836.505u      0       1837u      0   1837.005u {vddl}     1837.5u {vddl}
 +  1837.505u      0       1838u      0   1838.005u {vddl}     1838.5u {vddl}
-+  1838.505u      0       1839u      0   1839.005u {vddl}     1839.5u {vddl}
-+  1839.505u      0       1840u      0   1840.005u {vddl}     1840.5u {vddl}
-+  1840.505u      0       1841u      0   1841.005u {vddl}     1841.5u {vddl}
-+  1841.505u      0       1842u      0   1842.005u {vddl}     1842.5u {vddl}
-+  1842.505u      0       1843u      0   1843.005u {vddl}     1843.5u {vddl}
-+  1843.505u      0     2062.5u      0   2062.505u {vddl}       2063u {vddl}
-+  2063.005u      0     2063.5u      0   2063.505u {vddl}       2064u {vddl}
-+  2064.005u      0     2064.5u      0   2064.505u {vddl}       2065u {vddl}
-+  2065.005u      0     2065.5u      0   2065.505u {vddl}       2066u {vddl}
-+  2066.005u      0     2066.5u      0   2066.505u {vddl}       2067u {vddl}
-+  2067.005u      0     2067.5u      0   2067.505u {vddl}       2068u {vddl}
-+  2068.005u      0     2068.5u      0   2068.505u {vddl}       2069u {vddl}
-+  2069.005u      0     2069.5u      0   2069.505u {vddl}       2070u {vddl}
-+  2070.005u      0     2070.5u      0   2070.505u {vddl}       2071u {vddl}
-+  2071.005u      0     2071.5u      0   2071.505u {vddl}       2072u {vddl}
-+  2072.005u      0     2072.5u      0   2072.505u {vddl}       2073u {vddl}
-+  2073.005u      0     2073.5u      0   2073.505u {vddl}       2074u {vddl}
-+  2074.005u      0     2074.5u      0   2074.505u {vddl}       2075u {vddl}
-+  2075.005u      0     2075.5u      0   2075.505u {vddl}       2076u {vddl}
-+  2076.005u      0     2076.5u      0   2076.505u {vddl}       2077u {vddl}
-+  2077.005u      0     2077.5u      0   2077.505u {vddl}       2078u {vddl}
-+  2078.005u      0     2078.5u      0   2078.505u {vddl}       2079u {vddl}
-+  2079.005u      0     2079.5u      0   2079.505u {vddl}       2080u {vddl}
-+  2080.005u      0     2080.5u      0   2080.505u {vddl}       2081u {vddl}
-+  2081.005u      0     2081.5u      0   2081.505u {vddl}       2082u {vddl}
-+  2082.005u      0     2082.5u      0   2082.505u {vddl}       2083u {vddl}
-+  2083.005u      0     2083.5u      0   2083.505u {vddl}       2084u {vddl}
-+  2084.005u      0     2084.5u      0   2084.505u {vddl}       2085u {vddl}
-+  2085.005u      0     2085.5u      0   2085.505u {vddl}       2086u {vddl}
-+  2086.005u      0     2086.5u      0   2086.505u {vddl}       2087u {vddl}
-+  2087.005u      0     2087.5u      0   2087.505u {vddl}       2088u {vddl}
-+  2088.005u      0     2088.5u      0   2088.505u {vddl}       2089u {vddl}
-+  2089.005u      0     2089.5u      0   2089.505u {vddl}       2090u {vddl}
-+  2090.005u      0     2090.5u      0   2090.505u {vddl}       2091u {vddl}
-+  2091.005u      0     2113.5u      0   2113.505u {vddl}       2114u {vddl}
++  1838.505u      0       1865u      0   1865.005u {vddl}     1865.5u {vddl}
++  1865.505u      0       1866u      0   1866.005u {vddl}     1866.5u {vddl}
++  1866.505u      0       1867u      0   1867.005u {vddl}     1867.5u {vddl}
++  1867.505u      0       1868u      0   1868.005u {vddl}     1868.5u {vddl}
++  1868.505u      0       1869u      0   1869.005u {vddl}     1869.5u {vddl}
++  1869.505u      0       1870u      0   1870.005u {vddl}     1870.5u {vddl}
++  1870.505u      0       1871u      0   1871.005u {vddl}     1871.5u {vddl}
++  1871.505u      0       1872u      0   1872.005u {vddl}     1872.5u {vddl}
++  1872.505u      0       1873u      0   1873.005u {vddl}     1873.5u {vddl}
++  1873.505u      0       1874u      0   1874.005u {vddl}     1874.5u {vddl}
++  1874.505u      0       1875u      0   1875.005u {vddl}     1875.5u {vddl}
++  1875.505u      0       1876u      0   1876.005u {vddl}     1876.5u {vddl}
++  1876.505u      0       1877u      0   1877.005u {vddl}     1877.5u {vddl}
++  1877.505u      0       1878u      0   1878.005u {vddl}     1878.5u {vddl}
++  1878.505u      0       1879u      0   1879.005u {vddl}     1879.5u {vddl}
++  1879.505u      0       1880u      0   1880.005u {vddl}     1880.5u {vddl}
++  1880.505u      0       1881u      0   1881.005u {vddl}     1881.5u {vddl}
++  1881.505u      0       1882u      0   1882.005u {vddl}     1882.5u {vddl}
++  1882.505u      0       1883u      0   1883.005u {vddl}     1883.5u {vddl}
++  1883.505u      0       1884u      0   1884.005u {vddl}     1884.5u {vddl}
++  1884.505u      0       1885u      0   1885.005u {vddl}     1885.5u {vddl}
++  1885.505u      0       1886u      0   1886.005u {vddl}     1886.5u {vddl}
++  1886.505u      0       1887u      0   1887.005u {vddl}     1887.5u {vddl}
++  1887.505u      0       1888u      0   1888.005u {vddl}     1888.5u {vddl}
++  1888.505u      0       1889u      0   1889.005u {vddl}     1889.5u {vddl}
++  1889.505u      0       1890u      0   1890.005u {vddl}     1890.5u {vddl}
++  1890.505u      0       1891u      0   1891.005u {vddl}     1891.5u {vddl}
++  1891.505u      0       1892u      0   1892.005u {vddl}     1892.5u {vddl}
++  1892.505u      0       1893u      0   1893.005u {vddl}     1893.5u {vddl}
++  1893.505u      0     2112.5u      0   2112.505u {vddl}       2113u {vddl}
++  2113.005u      0     2113.5u      0   2113.505u {vddl}       2114u {vddl}
 +  2114.005u      0     2114.5u      0   2114.505u {vddl}       2115u {vddl}
 +  2115.005u      0     2115.5u      0   2115.505u {vddl}       2116u {vddl}
 +  2116.005u      0     2116.5u      0   2116.505u {vddl}       2117u {vddl}
@@ -253,8 +227,36 @@ vtm_sck  tm_sck_drive  0  pwl(
 +  2138.005u      0     2138.5u      0   2138.505u {vddl}       2139u {vddl}
 +  2139.005u      0     2139.5u      0   2139.505u {vddl}       2140u {vddl}
 +  2140.005u      0     2140.5u      0   2140.505u {vddl}       2141u {vddl}
-+  2141.005u      0     2141.5u      0   2141.505u {vddl}       2142u {vddl}
-+  2142.005u      0
++  2141.005u      0     2163.5u      0   2163.505u {vddl}       2164u {vddl}
++  2164.005u      0     2164.5u      0   2164.505u {vddl}       2165u {vddl}
++  2165.005u      0     2165.5u      0   2165.505u {vddl}       2166u {vddl}
++  2166.005u      0     2166.5u      0   2166.505u {vddl}       2167u {vddl}
++  2167.005u      0     2167.5u      0   2167.505u {vddl}       2168u {vddl}
++  2168.005u      0     2168.5u      0   2168.505u {vddl}       2169u {vddl}
++  2169.005u      0     2169.5u      0   2169.505u {vddl}       2170u {vddl}
++  2170.005u      0     2170.5u      0   2170.505u {vddl}       2171u {vddl}
++  2171.005u      0     2171.5u      0   2171.505u {vddl}       2172u {vddl}
++  2172.005u      0     2172.5u      0   2172.505u {vddl}       2173u {vddl}
++  2173.005u      0     2173.5u      0   2173.505u {vddl}       2174u {vddl}
++  2174.005u      0     2174.5u      0   2174.505u {vddl}       2175u {vddl}
++  2175.005u      0     2175.5u      0   2175.505u {vddl}       2176u {vddl}
++  2176.005u      0     2176.5u      0   2176.505u {vddl}       2177u {vddl}
++  2177.005u      0     2177.5u      0   2177.505u {vddl}       2178u {vddl}
++  2178.005u      0     2178.5u      0   2178.505u {vddl}       2179u {vddl}
++  2179.005u      0     2179.5u      0   2179.505u {vddl}       2180u {vddl}
++  2180.005u      0     2180.5u      0   2180.505u {vddl}       2181u {vddl}
++  2181.005u      0     2181.5u      0   2181.505u {vddl}       2182u {vddl}
++  2182.005u      0     2182.5u      0   2182.505u {vddl}       2183u {vddl}
++  2183.005u      0     2183.5u      0   2183.505u {vddl}       2184u {vddl}
++  2184.005u      0     2184.5u      0   2184.505u {vddl}       2185u {vddl}
++  2185.005u      0     2185.5u      0   2185.505u {vddl}       2186u {vddl}
++  2186.005u      0     2186.5u      0   2186.505u {vddl}       2187u {vddl}
++  2187.005u      0     2187.5u      0   2187.505u {vddl}       2188u {vddl}
++  2188.005u      0     2188.5u      0   2188.505u {vddl}       2189u {vddl}
++  2189.005u      0     2189.5u      0   2189.505u {vddl}       2190u {vddl}
++  2190.005u      0     2190.5u      0   2190.505u {vddl}       2191u {vddl}
++  2191.005u      0     2191.5u      0   2191.505u {vddl}       2192u {vddl}
++  2192.005u      0
 + )
 
 vtm_sdi  tm_sdi_drive  0  pwl(
@@ -269,40 +271,40 @@ vtm_sdi  tm_sdi_drive  0  pwl(
 +  1467.005u      0       1468u      0   1468.005u {vddl}       1469u {vddl}
 +  1469.005u      0       1472u      0   1472.005u {vddl}       1476u {vddl}
 +  1476.005u      0       1487u      0   1487.005u {vddl}       1491u {vddl}
-+  1491.005u      0       1513u      0   1513.005u {vddl}       1514u {vddl}
-+  1514.005u      0       1515u      0   1515.005u {vddl}       1517u {vddl}
-+  1517.005u      0       1518u      0   1518.005u {vddl}       1519u {vddl}
-+  1519.005u      0       1522u      0   1522.005u {vddl}       1526u {vddl}
-+  1526.005u      0       1531u      0   1531.005u {vddl}       1532u {vddl}
-+  1532.005u      0       1537u      0   1537.005u {vddl}       1541u {vddl}
-+  1541.005u      0     1760.5u      0   1760.505u {vddl}     1761.5u {vddl}
-+  1761.505u      0     1762.5u      0   1762.505u {vddl}     1764.5u {vddl}
-+  1764.505u      0     1765.5u      0   1765.505u {vddl}     1766.5u {vddl}
-+  1766.505u      0     1769.5u      0   1769.505u {vddl}     1773.5u {vddl}
-+  1773.505u      0     1784.5u      0   1784.505u {vddl}     1788.5u {vddl}
-+  1788.505u      0     1815.5u      0   1815.505u {vddl}     1816.5u {vddl}
-+  1816.505u      0     1817.5u      0   1817.505u {vddl}     1819.5u {vddl}
-+  1819.505u      0     1820.5u      0   1820.505u {vddl}     1821.5u {vddl}
-+  1821.505u      0     1824.5u      0   1824.505u {vddl}     1828.5u {vddl}
-+  1828.505u      0     1832.5u      0   1832.505u {vddl}     1833.5u {vddl}
-+  1833.505u      0     1839.5u      0   1839.505u {vddl}     1843.5u {vddl}
-+  1843.505u      0       2063u      0   2063.005u {vddl}       2064u {vddl}
-+  2064.005u      0       2065u      0   2065.005u {vddl}       2067u {vddl}
-+  2067.005u      0       2068u      0   2068.005u {vddl}       2069u {vddl}
-+  2069.005u      0       2072u      0   2072.005u {vddl}       2076u {vddl}
-+  2076.005u      0       2087u      0   2087.005u {vddl}       2091u {vddl}
-+  2091.005u      0       2114u      0   2114.005u {vddl}       2115u {vddl}
-+  2115.005u      0       2116u      0   2116.005u {vddl}       2118u {vddl}
-+  2118.005u      0       2119u      0   2119.005u {vddl}       2120u {vddl}
-+  2120.005u      0       2123u      0   2123.005u {vddl}       2127u {vddl}
-+  2127.005u      0       2131u      0   2131.005u {vddl}       2133u {vddl}
-+  2133.005u      0       2138u      0   2138.005u {vddl}       2142u {vddl}
-+  2142.005u      0
++  1491.005u      0       1563u      0   1563.005u {vddl}       1564u {vddl}
++  1564.005u      0       1565u      0   1565.005u {vddl}       1567u {vddl}
++  1567.005u      0       1568u      0   1568.005u {vddl}       1569u {vddl}
++  1569.005u      0       1572u      0   1572.005u {vddl}       1576u {vddl}
++  1576.005u      0       1581u      0   1581.005u {vddl}       1582u {vddl}
++  1582.005u      0       1587u      0   1587.005u {vddl}       1591u {vddl}
++  1591.005u      0     1810.5u      0   1810.505u {vddl}     1811.5u {vddl}
++  1811.505u      0     1812.5u      0   1812.505u {vddl}     1814.5u {vddl}
++  1814.505u      0     1815.5u      0   1815.505u {vddl}     1816.5u {vddl}
++  1816.505u      0     1819.5u      0   1819.505u {vddl}     1823.5u {vddl}
++  1823.505u      0     1834.5u      0   1834.505u {vddl}     1838.5u {vddl}
++  1838.505u      0     1865.5u      0   1865.505u {vddl}     1866.5u {vddl}
++  1866.505u      0     1867.5u      0   1867.505u {vddl}     1869.5u {vddl}
++  1869.505u      0     1870.5u      0   1870.505u {vddl}     1871.5u {vddl}
++  1871.505u      0     1874.5u      0   1874.505u {vddl}     1878.5u {vddl}
++  1878.505u      0     1882.5u      0   1882.505u {vddl}     1883.5u {vddl}
++  1883.505u      0     1889.5u      0   1889.505u {vddl}     1893.5u {vddl}
++  1893.505u      0       2113u      0   2113.005u {vddl}       2114u {vddl}
++  2114.005u      0       2115u      0   2115.005u {vddl}       2117u {vddl}
++  2117.005u      0       2118u      0   2118.005u {vddl}       2119u {vddl}
++  2119.005u      0       2122u      0   2122.005u {vddl}       2126u {vddl}
++  2126.005u      0       2137u      0   2137.005u {vddl}       2141u {vddl}
++  2141.005u      0       2164u      0   2164.005u {vddl}       2165u {vddl}
++  2165.005u      0       2166u      0   2166.005u {vddl}       2168u {vddl}
++  2168.005u      0       2169u      0   2169.005u {vddl}       2170u {vddl}
++  2170.005u      0       2173u      0   2173.005u {vddl}       2177u {vddl}
++  2177.005u      0       2181u      0   2181.005u {vddl}       2183u {vddl}
++  2183.005u      0       2188u      0   2188.005u {vddl}       2192u {vddl}
++  2192.005u      0
 + )
 
 vtm_rst_n  tm_rst_n_drive  0  pwl(
-+         0u      0         60u      0     60.005u {vddl}     2260.5u {vddl}
-+  2260.505u      0
++         0u      0         60u      0     60.005u {vddl}     2310.5u {vddl}
++  2310.505u      0
 + )
 
 * tester output resistance
@@ -315,13 +317,14 @@ rtm_rst_n  tm_rst_n_drive  tm_rst_n  100
 * ----------------------------------------------------------------------------
 vrelay_pre  relay_pre  0  pwl(
 +         0u      0        390u      0    390.005u      1        410u      1
-+   410.005u      0       1790u      0   1790.005u      1       1810u      1
-+  1810.005u      0
++   410.005u      0       1840u      0   1840.005u      1       1860u      1
++  1860.005u      0
 + )
 
 vrelay_force  relay_force  0  pwl(
-+         0u      0     2137.5u      0   2137.505u      1     2270.5u      1
-+  2270.505u      0
++         0u      0     1537.5u      0   1537.505u      1     1557.5u      1
++  1557.505u      0     2187.5u      0   2187.505u      1     2320.5u      1
++  2320.505u      0
 + )
 
 vtrack  track  0  pwl(
