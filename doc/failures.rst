@@ -226,3 +226,94 @@ the first point (tt and ff_hot) and at every step at ss_cold, and the bench
 refused to print. The core now settles for 300 us and each step for 120 us.
 The bench also swept the supply without using the corner's own vdd, and now
 starts the core at that supply before it steps from 3.0 to 3.6 V.
+
+6 Start-up at the skewed corners
+================================
+
+Figures in this section are from ``signoff sim`` runs on the extracted
+core. The previous circuit is that of commit 4079945, and the repaired one
+that of commit d19f960. The crossings C1 to C7 are those of
+``doc/crossings.rst``, C8 is sf, 3.0 V, -40 C with passives high and C9 is
+fs, 3.6 V, 125 C with passives low.
+
+6.1 Slow start-up at sf, 3.0 V and -40 C
+-----------------------------------------
+
+At C8 the previous circuit took 91.8 us from the start of the ramp (startup
+bench) and 106.3 us from a dead start. The waveforms showed four parts. The
+kick rose within 4 us of the ramp's end, and its injector, 0.37 uA there,
+pulled vpg down from 2.96 V at 0.07 V/us. The injector was a wide device mirrored from
+a narrow diode, and the ratio moved from 7 at sf to 13 at ss. The release
+came at 43 us, once the sense read 30 % of its final current. The NMOS pair
+of the core was not yet on, because its gate node nb was still charging
+from the Q1-side mirror (0.57 V at 42 us), and after the release vpg drifted
+up until the pair took over near 50 us with the core at 56 % of its
+current.
+The core then rose with a time constant near 14 us, set by about 3,800 um2
+of gate on vpg against the diode's transconductance, and VREF_RAW came
+within 1 % at 100 us. The buffer slewed at 0.033 V/us and met VREF_RAW at
+70 us, so at every corner and crossing it added at most 2 us to the
+start-up, and it was left without a slew boost.
+
+Every injector is now a copy of the kick diode, 16 units on vpg and 8 on
+vpc. The release is 1:10 from a sense copy of 1/24 of a unit with small
+gates. The buffer's current sources and the vnc copy in the cascode bias
+now have 71 um2 of gate on vpg where they had 750 um2, which brings the gate
+load on vpg to about 3,100 um2 and the core's time constant to 11.5 us at
+C8. The start-up now reads 66.8 us at C8 and at most 69.1 us at any corner
+or crossing (C1, ss_cold), and the dead start at most 39.7 us (C6). The
+crossings at 3.0 V and 125 C went from 76.0 to 78.6 us to 61.6 to 66.4 us.
+The buffer now draws 1.53 uA at tt (1.63 uA before), as its units carry
+about one core unit each. Its gain-bandwidth at tt went from 118 to
+110 kHz and the lowest phase margin from 71.1 to 69.8 degrees (ff_hot).
+The 1 kHz rejection fell by 0.24 to 0.26 dB at each corner. Scratch runs
+put two thirds of it on the 16 narrow injectors on vpg, since one wide
+injector of the same width gave back 0.16 dB. The output noise from 10 Hz
+to 100 kHz rose by 3 to 4.5 % (196.6 uV rms at tt against 189.5), about
+half of it from the smaller second-stage load and half from the short vnc
+copy. The spot noise at 1 kHz and the noise from 0.1 to 10 Hz did not
+move.
+
+6.2 Dead start begun above the supply
+-------------------------------------
+
+The dead bench set vpg and vpc to vdda and every other node to 0 V, and
+started its transient with uic. The inner nodes of the mirror stacks then
+rose to vdda in the first step and lifted vpg through the gate capacitance
+to 4.79 V with vdda at 3.0 V (C8). The start-up first had to discharge the
+extra 1.8 V, which no circuit can reach from the supply. The bench now
+holds vpg and vpc at vdda and vng and the kick at 0 V in its operating
+point, solves every other node with them, and starts the transient from
+there without uic. It fails the run if vpg starts more than 10 mV from
+vdda, and checks every node of its end state against the rails. With the
+previous circuit the corrected bench reads 65.8 us at C8. With the repaired
+circuit the previous bench reads at most 73.8 us (C1, ss_cold).
+
+6.3 Start-up current above its budget
+-------------------------------------
+
+The current drawn once the core runs (section 1.3) was 82 nA at tt, the
+sense copy 30 nA and the pull-up 53 nA. The sense copy is now 1/24 of a
+unit and the pull-up sixteen devices long, so the start-up draws 47 nA at
+tt, 27 nA at ss_cold and 72 nA at ff_hot. These figures come from a scratch
+transient with a 0 V source in the supply of each block, not a committed
+bench. The release can still sink 2 to 12 times the pull-up current once
+the core runs.
+
+6.4 VREF overshoot at 3.6 V and -40 C
+-------------------------------------
+
+At 3.6 V the pull-up, whose gate drive is vdda less vnc, and so the
+injector, run about twice as strong as at 3.0 V. The sense copy, narrow
+devices with a higher threshold than the core's units, turns on only once
+vpg is near its final value, so the injector carries vpg 100 to 150 mV past
+it before the kick falls. VREF_RAW rises to 1.5 to 1.67 V, the core then
+relaxes from above with the same time constant, and the buffer meets it on
+its way down. The startup and dead benches now print the peak of VREF as
+vref_peak_mv and its excess over the final value as overshoot_mv. The peak
+was 1384 mV at C3 and 1348 mV at C7, and is now 1328 mV and 1347 mV. No
+row holds it. In scratch runs of an earlier sizing with 18, 20 and 22
+injector units the start-up at 3.0 V and -40 C fell to 64, 56 and 41 us,
+but the peak rose to 1394, 1428 and 1461 mV, so 16 units were kept and the
+overshoot is not removed. A clean fix needs an injection that does not
+grow with the supply.
