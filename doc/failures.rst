@@ -270,7 +270,7 @@ The 1 kHz rejection fell by 0.24 to 0.26 dB at each corner. Scratch runs
 put two thirds of it on the 16 narrow injectors on vpg, since one wide
 injector of the same width gave back 0.16 dB. The output noise from 10 Hz
 to 100 kHz rose by 3 to 4.5 % (196.6 uV rms at tt against 189.5), about
-half of it from the smaller second-stage load and half from the short vnc
+60 % of it from the smaller second-stage load and 40 % from the short vnc
 copy. The spot noise at 1 kHz and the noise from 0.1 to 10 Hz did not
 move.
 
