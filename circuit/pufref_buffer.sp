@@ -10,8 +10,8 @@
 * Every square of gate on vpg slows the core's settling, so each unit here
 * has 9 um2 where a core unit has 300. It need not match.
 * one unit, 0.76 of the core unit's W/L since short devices carry more
-xtail1  tailmid  vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xtail2  tailcas  vpg    tailmid  vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
+xtail1  tailmid  vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xtail2  tailcas  vpg    tailmid  vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
 
 * wide and short for a low VSG
 xtailc  tail     vpc    tailcas  vdda     sky130_fd_pr__pfet_g5v0d10v5  w=8     l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -52,16 +52,16 @@ xout9   out      stage1 vss      vss      sky130_fd_pr__nfet_g5v0d10v5  w=6     
 xout10  out      stage1 vss      vss      sky130_fd_pr__nfet_g5v0d10v5  w=6     l=2   ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * output load, five tail units
-xsrc1a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc1b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc2a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc2b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc3a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc3b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc4a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc4b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc5a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
-xsrc5b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1 
+xsrc1a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc1b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc2a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc2b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc3a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc3b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc4a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc4b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc5a  srcmid   vpg    vdda     vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
+xsrc5b  srcout   vpg    srcmid   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=0.76  l=6   ad=0.22  as=0.22  pd=2.1    ps=2.1
 
 * cascode, wide and short to leave the load about 0.5 V
 xcas    out      vpc    srcout   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=10    l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58

@@ -35,7 +35,7 @@ xng1  ng1   vng   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10   l=2   ad=2.9 
 * vpg where a matched unit has 300, and 0.75 of the unit's W/L since short
 * devices carry more.
 xpn1  pn1   vpg   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=16  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xpn4  vnc   vpc   pn1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpn2  vnc   vpc   pn1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * long diode sets vnc one sink VDS above the cascode's VGS, sized for
 * 2 uA a sink at ff_hot

@@ -35,10 +35,10 @@ xnr10  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad
 * ----------------------------------------------------------------------------
 * Kick pull-up
 * ----------------------------------------------------------------------------
-* Gate on vnc, which sits at 0 V while no current flows and near 1.1 V once
-* the core runs, so the pull-up is strongest before start.
-* 320 um of series gate, 31 nA at tt once started and 2 to 6 times below
-* the release at every corner
+* Gate on vnc, which is low while no current flows and near 1.1 V once the
+* core runs, so the pull-up is strongest before start.
+* 320 um of series gate, 33 nA at tt once started and 2 to 12 times below
+* what the release can sink at every corner
 xpu1   pu1    vnc    vdda   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpu2   pu2    vnc    pu1    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpu3   pu3    vnc    pu2    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
