@@ -11,15 +11,17 @@ sets the PTAT current I0 = VT ln 24 / R1, about 0.25 uA at 27 C. A copy of
 2 I0 through R2 into a diode-connected pnp gives VREF_RAW = VBE + (2 R2/R1)
 VT ln 24, and a two-stage Miller buffer drives it onto the vref pin. Four
 cascoded sinks deliver 4 I0 each. A serial test mode routes VBE, VREF_RAW or
-a replica of I0 to the test pin.
+a replica of I0 to the test pin. A real-number SystemVerilog model stands in
+for the block in chip-level simulations.
 
 The core and output branch, the leaf pufref_core, are drawn in Magic and
 extracted. Every figure marked "extracted core" comes from a simulation in
 which pufref_core is the extracted layout and the start-up, cascode bias,
 buffer, sinks and test multiplexer are schematics with junction areas and
-estimated wire loads. The runs are named in section 7. The corners are tt
-(3.3 V, 27 C), ss_cold (ss, high resistance and capacitance, 3.0 V, -40 C)
-and ff_hot (ff, low resistance and capacitance, 3.6 V, 125 C).
+estimated wire loads. Figures marked "model" come from the real-number
+model. The runs are named in section 9. The corners are tt (3.3 V, 27 C),
+ss_cold (ss, high resistance and capacitance, 3.0 V, -40 C) and ff_hot (ff,
+low resistance and capacitance, 3.6 V, 125 C).
 
 2 Pins
 ======
@@ -32,7 +34,7 @@ Pin             Direction  Range                 Function
 vdda            supply     3.0 to 3.6 V          analog supply
 vddl            supply     0, or 1.62 to 1.98 V  supply of the controller and select inputs
 vss             ground     0 V                   ground and substrate tie
-vref            output     1.2 V                 buffered reference, 10 pF load
+vref            output     1.2 V                 buffered reference, 1 to 21 pF load
 ibias0..3       output     0.5 to 2.5 V          PTAT current sinks, 1 uA at 27 C
 test            analog     0 to vdda             test pin, open in normal mode
 sel_vbe         input      vddl                  routes VBE to test
@@ -40,8 +42,9 @@ sel_vref        input      vddl                  routes VREF_RAW to test
 sel_iref        input      vddl                  routes the replica of I0 to test
 ==============  =========  ====================  ==========================================
 
-The selects are driven by the test-mode controller pufref_tmctl, which runs
-from vddl and takes tm_sck, tm_sdi and tm_rst_n from the tester.
+The selects are driven by the test-mode controller pufref_tmctl of section
+5, which runs from vddl and takes tm_sck, tm_sdi and tm_rst_n from the
+tester.
 
 3 Electrical characteristics
 ============================
@@ -49,88 +52,132 @@ from vddl and takes tm_sck, tm_sdi and tm_rst_n from the tester.
 3.1 Main figures
 ----------------
 
-The characteristics below are the results of run S1 on the extracted core.
+The characteristics below are the results of run S2 on the extracted core.
 The typical value is at tt, and the minimum and maximum are taken over the
 three corners unless the condition names one corner. signoff's own table
 marks these rows "met on the schematic", because the other five blocks are
-not drawn yet.
+not drawn.
 
-==============================  =======  =======  =======  ======  ==========================
-Parameter                       Min      Typ      Max      Unit    Condition
-==============================  =======  =======  =======  ======  ==========================
-VREF                            1205.7   1208.9   1208.9   mV      lowest at ff_hot
-Temperature coefficient                  11.8     50       ppm/C   box method, -40 to 125 C, tt
-VREF sigma                               7.06     12       mV      30 fixed seeds, tt
-Supply current                           4.88     8        uA      tt, bias outputs excluded
-PSRR at 1 kHz                   47.6     50.3     52.4     dB      10 pF on vref
-Supply gain at DC                        2.37     2.58     mV/V    3.0 to 3.6 V, settled
-Start-up to 1 %                          58.0     62.8     us      10 us supply ramp
-Buffer phase margin             71.1     76.5     81.6     deg     10 pF on vref
-Bias sink current               0.573    1.007    1.972    uA      pin at 1.5 V
-Bias sink change                         0.35     0.57     %       pin 0.5 to 2.5 V
-VBE readback error                       0.04     0.065    mV      1 Gohm and 50 pF tester
-VREF_RAW readback error                  1.40     1.90     mV      1 Gohm and 50 pF tester
-Replica readback error                   0.39     0.69     %       pin forced to 1.0 V
-VREF shift in test mode                  1.37     1.87     mV      stretch limit 0.5 mV, unmet
-VREF excursion on a mode change                   0.40     %       tester rules of section 4.3
-==============================  =======  =======  =======  ======  ==========================
+===============================  =======  =======  =======  ======  ==========================
+Parameter                        Min      Typ      Max      Unit    Condition
+===============================  =======  =======  =======  ======  ==========================
+VREF                             1206.0   1209.0   1209.0   mV      lowest at ff_hot
+Temperature coefficient                   11.2     50       ppm/C   box method, -40 to 125 C, tt
+VREF sigma                                7.08     12       mV      30 fixed seeds, tt
+Supply current                            4.12     8        uA      tt, bias outputs excluded
+PSRR at 1 kHz                    47.3     50.1     52.2     dB      10 pF on vref
+Supply gain at DC                         2.43     2.67     mV/V    3.0 to 3.6 V, settled
+Output resistance at DC          128      145      165      ohm     vref, 1 Hz
+Start-up to 1 %                           30.3     57.9     us      10 us supply ramp
+Buffer phase margin              69.8     75.5     81.6     deg     10 pF on vref
+Bias sink current                0.573    1.007    1.972    uA      pin at 1.5 V
+Bias sink change                          0.35     0.56     %       pin 0.5 to 2.5 V
+VBE readback error                        0.28     0.36     mV      1 Gohm and 50 pF tester
+VREF_RAW readback error                   1.40     1.90     mV      1 Gohm and 50 pF tester
+Replica readback error                    0.38     0.67     %       pin forced to 1.0 V
+VREF shift in test mode                   1.37     1.87     mV      stretch limit 0.5 mV, unmet
+VREF excursion on a mode change                    0.43     %       tester rules of section 4.3
+===============================  =======  =======  =======  ======  ==========================
 
-The VREF_RAW node has an output resistance near 1.2 Mohm, so the 1 Gohm
-tester moves it by 1 to 2 mV. The buffered VREF follows it, which is why the
-shift in test mode misses its 0.5 mV stretch limit. The supply current at
-ff_hot is 9.4 uA (run N1), as every branch is PTAT and the resistors are
-low.
+The VREF_RAW node has an output resistance of 1.16 Mohm at tt and 1.57 Mohm
+at ss_cold, so the 1 Gohm tester moves it by 1 to 2 mV. The buffered VREF
+follows it, which is why the shift in test mode misses its 0.5 mV stretch
+limit. Three attempts to meet that limit are recorded in
+``doc/failures.rst``, section 9. None fits the current budgets.
 
-3.2 Noise
+3.2 Supply current by block
+---------------------------
+
+The vdda current of each leaf is the sum of the currents of its devices on
+vdda, read by the top bench in normal mode after start-up (run S2). The
+plan's budgets at 27 C and tt are given beside them in the table below.
+Every branch is PTAT, so the currents scale with the corner.
+
+===================  ======  ======  =======  ======  ==============================
+Block                Budget  tt      ss_cold  ff_hot  Note
+===================  ======  ======  =======  ======  ==============================
+Core and output      1.50    1.510   0.859    2.957   4 I0 in the core, 2 I0 out
+Start-up             0.05    0.047   0.027    0.072   sense copy and pull-up
+Cascode bias         0.75    0.763   0.461    1.432
+Buffer               1.50    1.529   0.988    2.722   2 % over its budget
+Test multiplexer     0.30    0.268   0.153    0.526   replica of I0 and local bias
+Total                4.10    4.118   2.488    7.710   uA
+===================  ======  ======  =======  ======  ==============================
+
+The buffer draws 2 % over its 1.5 uA budget at tt, because its tail and
+load units are short stacks whose ratio to the core unit is not exact. Over
+the crossings of section 3.6 the largest supply current is 7.67 uA, at ff,
+3.0 V and 125 C with low passives (run X2). At ff_hot, a sign-off corner, it
+is 7.71 uA. The specification's 8 uA holds at typical.
+
+3.3 Output and load
+-------------------
+
+The buffer's closed-loop output resistance at 1 Hz is 145 ohm at tt, 165 ohm
+at ss_cold and 128 ohm at ff_hot (psrr bench, run S2). Its phase margin
+stays at 55 degrees or more at every corner for a load from 1 pF to 21 pF
+on vref. The binding corner is ff_hot, which reads 55.9 degrees at 21 pF
+and 54.9 degrees at 22 pF. The phase margin against the load is listed in
+the table below (run P1).
+
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner    1 pF   5 pF   10 pF  15 pF  21 pF  22 pF  27 pF  33 pF  47 pF
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt        91.8   84.1   75.5   68.4   -      60.8   56.5   52.4   45.3
+ss_cold   96.8   89.7   81.6   74.7   -      67.0   62.6   58.3   50.8
+ff_hot    87.4   79.0   69.8   62.5   55.9   54.9   50.8   46.9   40.3
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+3.4 Noise
 ---------
 
 The output noise at the vref pin was taken by ``.noise`` on the extracted
 core, at a DC operating point held to the settled supply ramp. The kit's
 res_xhigh_po body is a B source with no noise of its own, so the bench adds
 a noise current of 4kT/R across each body. The figures are listed in the
-table below (run N1, section 7).
+table below (run N2).
 
 ========  ==================  ====================  ======================
 Corner    Spot at 1 kHz       0.1 to 10 Hz          10 Hz to 100 kHz
 ========  ==================  ====================  ======================
-tt        1743 nV/rtHz        101.2 uV rms          189.5 uV rms
-ss_cold   1955 nV/rtHz        116.9 uV rms          199.5 uV rms
-ff_hot    1510 nV/rtHz        84.2 uV rms           175.3 uV rms
+tt        1745 nV/rtHz        101.2 uV rms          204.8 uV rms
+ss_cold   1957 nV/rtHz        116.8 uV rms          213.6 uV rms
+ff_hot    1512 nV/rtHz        84.2 uV rms           191.7 uV rms
 ========  ==================  ====================  ======================
 
-3.3 Mismatch over 300 seeds
+3.5 Mismatch over 300 seeds
 ---------------------------
 
 ``make mismatch-300`` runs the mismatch bench at tt with 300 fixed seeds,
-ten times the 30 that CI runs, each a ramp transient from zero (run M1). No
-sample was voided or failed its checks, and every node of every sample lay
-within the rails. The results are listed in the table below.
+ten times the 30 that CI runs, each a ramp transient from zero (run M2).
+The results are listed in the table below.
 
 =======================  ====================
 Quantity                 Value
 =======================  ====================
 Samples                  300
 Voided or failed         0
-Mean VREF                1209.28 mV
-Sigma of VREF            6.47 mV
-Lowest and highest VREF  1191.89, 1228.59 mV
+Mean VREF                1209.40 mV
+Sigma of VREF            6.49 mV
+Lowest and highest VREF  1193.30, 1228.46 mV
 =======================  ====================
 
-The sigma meets the specification's 12 mV, and the 30 seeds of run S1 read
-7.06 mV.
+The sigma meets the specification's 12 mV, and the 30 seeds of run S2 read
+7.08 mV.
 
-3.4 Crossings
+3.6 Crossings
 -------------
 
-The shortest bench of each block was run once at seven crossings of
-process, supply, temperature and passives outside the three sign-off
-corners (run X1). Every row holds at every crossing except the stretch row
-on the test-mode shift, which reads 0.93 to 1.87 mV as at the sign-off
-corners. The slowest start-up is 78.6 us at ff, 3.0 V and 125 C with high
-passives, and the lowest Early voltage of the R1-side NMOS is 67.0 V at ss,
-3.6 V and -40 C with low passives. At 3.6 V and -40 C VREF overshoots to
-1.384 V during start-up before it settles. ``doc/crossings.rst`` gives every
-figure.
+The shortest bench of each block was run once at ten crossings of process,
+supply, temperature and passives outside the three sign-off corners, the
+skewed sf and fs corners among them (run X2). Every row holds at every
+crossing except the stretch row on the test-mode shift, which reads 0.93 to
+1.87 mV as at the sign-off corners. The slowest start-up is 57.9 us at ss,
+3.0 V and -40 C with high passives, and the slowest dead start 33.6 us. The
+lowest Early voltage of the R1-side NMOS is 65.3 V at sf, 3.0 V and -40 C,
+the lowest phase margin 69.3 degrees at fs, 3.6 V and 125 C, and the
+lowest PSRR 47.2 dB at sf.
+``doc/crossings.rst`` gives every figure.
 
 4 Operation
 ===========
@@ -139,12 +186,29 @@ figure.
 ------------
 
 The zero-current state of the core is a valid solution. The start-up copies
-the core current through its own vpc cascode into a sense diode, and while no
-current arrives it pulls vpg and vpc down. Its kick is a 1:10 mirror of a
-weak pull-up whose gate is on vnc, so it is strong only while the core is
-off. In run S1, VREF reaches 1 % of its final value within 62.8 us of the
-start of a 10 us ramp at every corner, and within 58.0 us from a dead start
-with the supplies already up.
+the core current through its own vpc cascode into a sense diode, and while
+no current arrives its injectors, copies of the kick diode, pull vpg and
+vpc down. The kick is set by a weak pull-up whose gate is on vnc, so it is
+strong only while the core is off, and the release waits until the sense
+reads the current that the core's NMOS pair carries. Once the core runs,
+the start-up draws 47 nA at tt.
+
+The start-up time and the highest VREF on the way are listed in the table
+below (run S2). The dead start begins with the supplies up, vpg and vpc at
+vdda and vng at 0 V.
+
+========  ===============  ===============  ===============  ===============
+Corner    Ramp start-up    Ramp peak        Dead start       Dead-start peak
+========  ===============  ===============  ===============  ===============
+tt        30.3 us          1213.7 mV        29.0 us          1348.1 mV
+ss_cold   57.9 us          1207.2 mV        32.6 us          1247.4 mV
+ff_hot    39.0 us          1206.0 mV        18.3 us          1277.9 mV
+========  ===============  ===============  ===============  ===============
+
+At 3.6 V and -40 C the injectors run about twice as strong as at 3.0 V, and
+VREF overshoots before it settles, to 1381 mV on a ramp and 1511 mV from a
+dead start at ff with low passives (run X2). At 3.0 V the peak is the final
+value. Loads on vref must stand 1.51 V during start-up.
 
 4.2 Bias outputs
 ----------------
@@ -156,19 +220,20 @@ with an NMOS cascode biased from vnc. The current is PTAT, 0.57 times the
 4.3 Test mode
 -------------
 
-The controller shifts tm_sdi into a 24-bit window on each rising edge of
-tm_sck. When the top 16 bits equal 16'h5A3C, the next 4 bits select the mode,
-the last 4 are kept for trim, and the window is cleared. Every select drops
-on the decoding edge and the new one rises two edges later, so the tester
-gives at least three edges after each frame. tm_rst_n low returns to normal
-mode at once, without a clock.
+The controller of section 5 decodes a frame from the tester and raises one
+select. Every select drops on the decoding edge and the new one rises two
+tm_sck edges later.
 
-VBE mode reads an always-on replica diode, fed by two core units through
-cascodes like the output branch's, so the pin's charge never reaches the
-core. The replica of I0 is always on and is steered into a dummy NMOS diode
-near 1.0 V outside current mode. The VREF_RAW gate is driven by
-current-starved inverters, which open it over 18 to 48 us and close it in
-4 to 9 us, so its channel charge leaves into the pin and not onto the
+One always-on replica of I0, cascoded like the core, serves both the VBE and
+the current channel. Outside current mode it is steered through a switch
+into a pnp like Q3, whose emitter the VBE channel reads. That pnp carries
+I0, half of Q3's current, so the VBE reading lies (kT/q) ln 2 below Q3's
+VBE, 17.9 mV at 27 C, and the tester adds that term at the die temperature.
+In current mode the replica is steered to the pin, and the reading is I0
+itself. No replica is switched on or off, so no device on vpg or vpc forms
+or loses its channel on a mode change. The VREF_RAW gate is driven by
+current-starved inverters, which open it slowly and close it in 6 to 14 us
+(run S2), so its channel charge leaves into the pin and not onto the
 1.2 Mohm VREF_RAW node.
 
 The modes and the tester's duties are listed in the table below. The top
@@ -178,40 +243,266 @@ bench keeps every spacing at its tightest allowed value.
 Mode    Select        Test pin                             Tester
 ======  ============  ===================================  ==============================================
 0       none          open                                 no pin action within 5 us of entering mode 0
-1       sel_vbe       VBE of the replica diode             read after 0.2 ms
+1       sel_vbe       VBE of the replica pnp, Q3's VBE     pin at 1.0 V or more on entry, read after
+                      less (kT/q) ln 2                     0.2 ms
 2       sel_vref      VREF_RAW                             pre-drive in mode 0, read after 1 ms, then
                                                            50 us quiet
-3       sel_iref      replica of I0                        force 1.0 V from 1 us before the decoding
+3       sel_iref      I0                                   force 1.0 V from 1 us before the decoding
                                                            edge until 10 us after the exit, read after
                                                            0.1 ms
 other   none          open                                 none
 ======  ============  ===================================  ==============================================
 
-Mode 2 needs a pre-drive. In mode 0 the tester connects the pin through a
-relay to a source set to VREF, as read on the vref pin, within 4 mV, for
-20 us, and opens the relay at most 30 us before the decoding edge of the
-mode 2 frame. The 1 Gohm load then lets the 50 pF pin droop by less than
-0.8 mV. After the frame that leaves mode 2, the tester leaves the pin alone
+Mode 1 needs the pin at 1.0 V or more, because the replica charges a pin
+left below VBE with I0 alone, which takes 0.27 ms for 50 pF at ss_cold. A
+pin left by mode 2 meets this, and otherwise the tester pre-drives it in
+mode 0 through 100 ohm and releases it at most 30 us before the decoding
+edge, as the top bench does at exactly 1.0 V. Mode 2 needs a pre-drive in
+mode 0 through a relay, to VREF as read on the vref pin within 4 mV, for
+20 us, released at most 30 us before the decoding edge of the mode 2
+frame. After the frame that leaves mode 2, the tester leaves the pin alone
 and sends no mode other than 0 for 50 us, because the closing gate still
-conducts. With these rules VREF stays within 0.40 % of its settled value
+conducts. With these rules VREF stays within 0.43 % of its settled value
 from each decoding edge, and from the reset, to the next reading, on
-entering and leaving every mode at every corner (run S1).
+entering and leaving every mode at every corner (run S2).
+
+Leakage on the test pin, from the tester or the board, moves each reading.
+The leakage of either sign that takes each readback from its value without
+leakage to the specification's row is listed in the table below (leakage
+bench, run S2). VREF_RAW, at 1.2 to 1.6 Mohm, sets the tightest budget.
+
+========  =====================  =====================  =====================
+Corner    VREF_RAW, 3 mV         VBE, 3 mV              I0, 3 %
+========  =====================  =====================  =====================
+tt        1.38 nA                23.3 nA                6.60 nA
+ss_cold   0.69 nA                17.3 nA                3.34 nA
+ff_hot    2.57 nA                31.6 nA                14.0 nA
+========  =====================  =====================  =====================
+
+A pin and tester that together leak less than 0.5 nA keep every readback
+within its row at every corner.
 
 4.4 Power sequencing
 --------------------
 
 Each level shifter is pulled weakly to its off side from a local bias in the
 vdda domain, so the test pin stays open when vddl is absent, late or lost.
-In run S1 the largest gate drive was 0.39 V with vddl 1 ms late (tt), below
-the 0.5 V project limit, and VREF moved by less than 0.001 mV while vddl was
-lost for 1 ms. VREF recovered within 71.7 us of a brown-out to 1.0 V, and
-settled 7.9 ms into a 10 ms supply ramp.
+The local bias runs at 8 nA and is within 1 % of its final value 0.24 ms
+after the start of a 10 us supply ramp at ss_cold (run B1), so a test mode
+is entered no earlier than 0.5 ms after power-up. In run S2 the largest gate drive was 0.23 V with vddl 1 ms late,
+and 0.29 V over the crossings (run X2), against the 0.5 V project limit.
+VREF moved by less than 0.001 mV while vddl was lost for 1 ms, recovered
+within 52.1 us of a brown-out to 1.0 V, and settled 7.9 ms into a 10 ms
+supply ramp. With vddl lost in mode 2 the VREF_RAW gate opens within
+20 us. With vddl lost in mode 1 or 3, the weak pulls open the VBE or current
+gate within 0.3 ms at ss_cold.
 
-5 Typical curves
+4.5 Mission mode
+----------------
+
+In the application no tester is connected, and the die holds tm_rst_n low,
+for example through a pull-down at the pad. The controller then keeps every
+select low without a clock, the test pin stays open, and the test
+multiplexer draws only its standing 0.27 uA at tt.
+
+5 Test-mode controller
+======================
+
+5.1 Ports
+---------
+
+The controller pufref_tmctl runs from vddl on sky130_fd_sc_hd. Its ports are
+listed in the table below.
+
+===========================  =========  ================================================
+Port                         Direction  Function
+===========================  =========  ================================================
+tm_sck                       input      tester clock, 10 MHz at most
+tm_sdi                       input      serial data, sampled on the rising tm_sck edge
+tm_rst_n                     input      active low, asynchronous, normal mode when low
+sel_vbe, sel_vref, sel_iref  output     selects of section 4.3, from flip-flops
+===========================  =========  ================================================
+
+5.2 Frame
+---------
+
+A frame is 26 bits, sent most significant bit first. The controller looks
+for it in a sliding window on every rising tm_sck edge, so frames align
+themselves and the edges between frames are harmless. Its fields are listed
+in the table below.
+
+========  ======  =====================================
+Bits      Field   Value
+========  ======  =====================================
+25 to 10  key     16'h5A3C
+9 to 6    mode    0 to 3, other values give normal mode
+5 to 2    trim    0, kept for a later trim
+1 to 0    check   2'b01
+========  ======  =====================================
+
+The fixed 01 trailer makes sure that no single lost or extra tm_sck edge
+anywhere in a frame decodes as another valid mode or trim. A frame shifted
+by one edge ends in 00, or in 11 against the high tm_sdi of the gap. Mode 1
+is sent as 0101 1010 0011 1100 0001 0000 01.
+
+5.3 Timing
+----------
+
+The tester's timing is listed in the table below.
+
+=====================================  ========================================
+Rule                                   Value
+=====================================  ========================================
+tm_sck period                          100 ns or more
+tm_sdi change                          while tm_sck is low, at most 10 ns after
+                                       its falling edge
+Gap after a frame                      3 edges or more, tm_sdi high
+New select                             rises on the 2nd edge after the decoding
+                                       edge
+tm_rst_n release                       while tm_sck is low
+=====================================  ========================================
+
+A gap edge that carries tm_sdi at 0 drops the pending select, so a clock
+that stops in the gap and resumes with a new frame, whose key starts with a
+0, never raises the old mode. tm_rst_n low clears every select at once,
+without a clock.
+
+5.4 Implementation
+------------------
+
+The stock OpenROAD flow takes the controller to a routed layout on
+sky130hd (run S2, flow bench). It has 133 cells, 50 of them tap cells and 33
+flip-flops among the rest, in 1,277.5 um2 of cells on a 67.8 by 67.8 um die.
+The four trim flip-flops are removed by synthesis, as nothing reads them
+yet. With a 5 % derate and each Liberty loaded alone, the worst slacks are
+listed in the table below. The slow Liberty is ss, 1.60 V, 100 C and the
+fast one ff, 1.95 V, -40 C, the kit's nearest views. The selects go to level
+shifters and are false paths.
+
+========  ============  ===========
+Liberty   Setup slack   Hold slack
+========  ============  ===========
+slow      37.11 ns      0.56 ns
+fast      38.73 ns      0.10 ns
+========  ============  ===========
+
+The flow reports no routing, DRC or antenna violation. The logic bench runs
+13,781 cases and 1,184,235 checks around the real-number model with no
+failure: every mode and its reading, back-to-back frames, every single lost
+or extra edge at every bit of all 256 mode and trim words, reset at every
+bit, the clock stopped mid-frame and in the gap, every unused mode, and
+break-before-make on every change. The reset test finds no unknown output
+on the RTL or on its gates from Yosys, with the clock running and stopped.
+
+6 Real-number model
+===================
+
+6.1 Ports
+---------
+
+The model rtl/pufref_model.sv runs in Icarus 13. Its ports are listed in the
+table below.
+
+===========================  =========  ======  ======  ===============================================
+Port                         Direction  Type    Unit    Function
+===========================  =========  ======  ======  ===============================================
+vdda                         input      real    V       analog supply
+temp_c                       input      real    C       die temperature
+sel_vbe, sel_vref, sel_iref  input      logic           test-mode selects
+vref                         output     real    V       buffered reference
+ibias0..3                    output     real    A       sink currents, pin at 1.5 V
+test_value                   output     real    V, A    VBE or VREF_RAW in V, I0 in A at 1.0 V, 0 when
+                                                        open, -1 when no single select is high
+test_is_current              output     logic           1 in current mode
+test_routed                  output     logic           1 while exactly one select is high
+ready                        output     logic           VREF within 1 % of its settled value
+===========================  =========  ======  ======  ===============================================
+
+6.2 Equations
+-------------
+
+With T = temp_c + 273.15 K, T0 = 300.15 K and dT = T - T0, the model
+computes the following.
+
+- VREF, VBE on the test pin and VREF_RAW each follow the bandgap's form
+  V(T) = A + B T + C T ln(T/T0).
+- I0 on the test pin and each sink follow I(T) = I27 (T/T0) / (1 + TC1 dT
+  + TC2 dT^2), the PTAT current through the poly resistor.
+- The supply path is SUPPLY_GAIN (1 + s/wz) / (1 + s/wp) on vdda, made as
+  k vdda + (1 - k) LP(vdda) with k = fp/fz and a first-order low pass at
+  fp, so it never gains more than unity.
+- The start-up envelope s(t) is 0 until vdda has passed START_SUPPLY for
+  START_DELAY, then 1 - exp(-t/START_TAU).
+- vref = s(t) (V_VREF(T) + SUPPLY_GAIN (vs - VFIT)), where vs is the
+  filtered supply, and each sink and the test pin carry s(t) and no supply
+  term.
+
+Every parameter is fitted at the corner's supply VFIT from the model
+bench's own runs: VREF, VREF_RAW and the sinks at -40, 27 and 125 C in
+mode 0, VBE in mode 1 and I0 in mode 3 at the same temperatures, the supply
+gain from settled points at 3.0 and 3.6 V, the zero and pole from the 1 kHz
+and 100 kHz points of the PSRR run, and the start-up delay and time constant
+from the 50 % and 1 % times of the 10 us ramp.
+
+6.3 Parameters and agreement
+----------------------------
+
+The parameters at each corner are listed in the table below (run S2, model
+bench). The tt set is the model's default, written into
+``rtl/pufref_model_tt.svh`` by ``rtl/make_model_defaults.py`` from run D1.
+The sinks are equal at each corner, so one is shown.
+
+================  =============  =============  =============  ======
+Parameter         tt             ss_cold        ff_hot         Unit
+================  =============  =============  =============  ======
+VFIT              3.3            3.0            3.6            V
+VREF_A            1.150769       1.155835       1.146100       V
+VREF_B            1.940894e-4    1.775215e-4    2.085949e-4    V/K
+VREF_C            -1.890182e-4   -1.698471e-4   -2.060636e-4   V/K
+SUPPLY_GAIN       2.4267e-3      2.6650e-3      2.3350e-3      V/V
+SUPPLY_ZERO_HZ    1211           784            3012           Hz
+SUPPLY_POLE_HZ    18359          11322          43485          Hz
+START_SUPPLY      2.281          2.372          2.233          V
+START_DELAY_US    15.44          22.54          9.93           us
+START_TAU_US      1.72           5.96           4.97           us
+VBE_A             1.131242       1.135175       1.127435       V
+VBE_B             -1.625361e-3   -1.636988e-3   -1.614448e-3   V/K
+VBE_C             -2.592773e-4   -2.433498e-4   -2.745936e-4   V/K
+VREF_RAW_A        1.150844       1.155863       1.146194       V
+VREF_RAW_B        1.937641e-4    1.772658e-4    2.082940e-4    V/K
+VREF_RAW_C        -1.890725e-4   -1.699978e-4   -2.060947e-4   V/K
+IREF_27C          251.63         218.67         296.15         nA
+IREF_TC1          -2.4633e-3     -2.6117e-3     -2.3159e-3     1/K
+IREF_TC2          2.4909e-6      2.4814e-6      2.5010e-6      1/K2
+IBIAS_27C         1.006891       0.875002       1.184996       uA
+IBIAS_TC1         -2.4626e-3     -2.6112e-3     -2.3154e-3     1/K
+IBIAS_TC2         2.4789e-6      2.4720e-6      2.4908e-6      1/K2
+================  =============  =============  =============  ======
+
+The model's agreement with the extracted core is listed in the table below
+(run S2). The VREF error is the largest of the 34 points from -40 to
+125 C, and the other figures are at the corner's own temperature.
+
+==========================  ==========  ==========  ==========  ===========
+Figure                      tt          ss_cold     ff_hot      Limit
+==========================  ==========  ==========  ==========  ===========
+VREF error, 34 points       0.378 mV    0.423 mV    0.336 mV    2 mV
+TC, model                   11.35       9.75        13.77       ppm/C
+TC error                    0.11        0.24        0.02        ppm/C
+Start-up error              0.009       0.011       0.007       us
+PSRR error at 1 kHz         -0.001      -0.004      -0.003      dB
+PSRR error at 100 kHz       -0.003      -0.006      -0.020      dB
+Sink error over the sweep   0.022 %     0.024 %     0.021 %     1 %
+==========================  ==========  ==========  ==========  ===========
+
+The model has no start-up overshoot, so it does not show the peaks of
+section 4.1.
+
+7 Typical curves
 ================
 
 The curves below were drawn by ``doc/make_plots.py`` from the run folders of
-run S1, on the extracted core.
+run S2, on the extracted core.
 
 .. image:: vref_temperature.png
 
@@ -219,7 +510,7 @@ run S1, on the extracted core.
 
 .. image:: psrr.png
 
-6 Layout
+8 Layout
 ========
 
 The drawn core is shown below. From left to right along the bottom are the
@@ -235,10 +526,10 @@ surround the pnp array and the NMOS pair. The picture is drawn by
 
 The core takes 192.4 by 71.1 um (13,686 um2). It has no DRC error in
 KLayout or Magic and matches its schematic in LVS. Its unbuffered reference,
-with the start-up and cascode bias on the schematic, reads 1208.9 mV at tt,
-1207.1 mV at ss_cold and 1205.7 mV at ff_hot (run S1, core bench).
+with the start-up and cascode bias on the schematic, reads 1209.0 mV at tt,
+1207.2 mV at ss_cold and 1206.0 mV at ff_hot (run S2, core bench).
 
-7 Verification status
+9 Verification status
 =====================
 
 The runs named in this datasheet are listed in the table below.
@@ -246,18 +537,24 @@ The runs named in this datasheet are listed in the table below.
 ====  ========================================================================  ==============
 Run   Command                                                                   Netlist
 ====  ========================================================================  ==============
-S1    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
-      HOME, at commit 4cd49b8
-N1    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 4b854b7    extracted core
-M1    ``make mismatch-300`` at commit c957090, 438 s on two cores               extracted core
-X1    ``make crossings`` at commit f08e6bf, and its supply bench at c139172     extracted core
+S2    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
+      HOME, at commit 8bc0671
+D1    ``make model-defaults`` at commit 448e407, the same circuits as S2        extracted core
+N2    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 8bc0671    extracted core
+M2    ``make mismatch-300`` at commit 8bc0671                                   extracted core
+X2    ``make crossings`` at commit 8bc0671                                      extracted core
+P1    ``signoff sim signoff/pufref.toml pm --corner C --at cload=...`` at       extracted core
+      commit 8bc0671
+B1    the idd bench extended to 1 ms with the local bias saved, a scratch       extracted core
+      copy at commit 8bc0671, ss_cold
 ====  ========================================================================  ==============
 
-Run S1 ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the
-whole circuit. Every binding row of the specification that has a bench is
-met on the extracted core at each of its corners, and so are the project
-rows on power sequencing, the supply sweep and the mode changes. The
-stretch row on the test-mode shift is unmet. The real-number model, the
-controller's logic bench, its reset test and flow, and the planted model
-and logic faults have not been built. They are listed in
+Run S2 ended in SIGNOFF PASS for the drawn core and for the whole circuit.
+Every binding row of the specification is met on the extracted core at
+each of its corners, and so are the model's agreement, the controller's
+logic bench, reset test, flow and slack, and the project rows on power
+sequencing, start-up margin, the supply sweep, the mode changes and the
+test pin's leakage. The planted faults in the start-up, the layout, the
+sinks (a figure of the model) and the controller are each caught. The
+stretch row on the test-mode shift is unmet and listed in
 ``signoff/pending``.

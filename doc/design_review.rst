@@ -77,11 +77,11 @@ ss_cold and ff_hot on the schematic, and the pytest tests in ``tests/``.
      - Fixed 24-bit framing refuses every frame after the first, and a lost
        or extra edge does the same
      - serious
-     - Key found in a sliding 24-bit window, window cleared on decoding,
-       reset released with tm_sck low
-     - top bench runs modes 1, 2 and 3 without reset between. The logic
-       bench cases (back-to-back frames, lost and extra edges, reset at every
-       bit, clock stopped mid-frame and in the gap) come with the logic bench
+     - Key found in a sliding window, now 26 bits with the trailer of P2
+       and kept on a decode, reset released with tm_sck low
+     - top bench runs modes 1, 2 and 3 without reset between; logic bench
+       cases (back-to-back frames, lost and extra edges, reset at every bit,
+       clock stopped mid-frame and in the gap), logic_failures row in S2
    * - L5
      - Mode 2 closes onto a pin at 0 V, 0.65 V or 1.0 V and pulls VREF_RAW
      - moderate
@@ -242,9 +242,188 @@ the units saturated. A pin left near 1 V by an earlier mode forward-biases
 the VBE replica for about a microsecond on entry, and that current goes to
 the substrate.
 
-4 Findings left open
+4 Review of the drawn core
+==========================
+
+The landed design with its core drawn was run again at further corners and
+tester loads. The findings, their fixes and the runs that cover them are
+listed in the table below. Run S2 is the clean-clone CI run of datasheet
+section 7, and X2 the crossings run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C5
+     - At sf, 3.0 V, -40 C with high passives, start-up took 91.8 us from
+       the ramp and 106.3 us from a dead start, over the 100 us row
+     - serious
+     - The buffer was never the long part. Every injector is now a copy of
+       the kick diode, the release waits for a sense copy of 1/24 unit, and
+       the buffer, cascode bias and test path put 1,300 um2 less gate on
+       vpg. The dead-start bench now starts from an operating point held at
+       the zero-current state
+     - startup_margin and dead_start_margin rows (80 us) at every corner in
+       S2; startup, dead and seq at every crossing in X2
+   * - C6
+     - The test path drew 0.87 uA in mode 0 at tt, 22 % over the block's
+       4 uA budget
+     - serious
+     - One always-on replica of I0 serves both channels. Out of current mode
+       it is steered into a pnp like Q3, whose emitter the VBE channel reads
+       at half of Q3's current, (kT/q) ln 2 below Q3's VBE. The local bias
+       runs at an eighth of its old current. A half-unit replica was not
+       used, because its six-device stack read 3.2 % low by body effect
+     - idd_testmux_ua of the top bench (0.268 uA at tt in S2); readback
+       and mode-change rows at every corner
+   * - C7
+     - 5 nA of test-pin leakage took the VREF_RAW readback to 7.2 mV
+     - moderate
+     - The leakage bench steps a leakage on the pin in each mode and gives
+       each readback's budget, stated in the datasheet
+     - leak_vref, leak_vbe and leak_iref rows at every corner
+   * - C8
+     - With vddl 1 ms late the largest transmission-gate drive read 0.499 V
+       at ff, 3.6 V, -40 C
+     - moderate
+     - Larger presets on the VBE, current and VREF_RAW gates, and a local
+       bias that keeps the pulls' currents. The drive is at most 0.29 V
+     - seq_vddl_late_gate row in S2; seq at every crossing in X2, the
+       fast cold corner added
+   * - C9
+     - The test-mode shift reads 0.93 to 1.87 mV against the 0.5 mV
+       stretch row
+     - minor
+     - Three attempts (failures note, section 9) show no fix within the
+       budgets. The row stays printed as unmet
+     - test_shift stretch row; ``signoff/pending``
+
+5 Review of the model and logic plan
+====================================
+
+The plan for the model and the controller was reviewed before they were
+built. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A VBE-plus-PTAT model misses the transistors by about 2.2 mV at
+       ss_cold and -40 C, and a supply term about 3.3 V counts the fits'
+       own supply twice
+     - serious
+     - VREF, VBE and VREF_RAW in the form a + b T + c T ln(T/T0) from three
+       temperatures, with the supply term about the fits' supply
+     - model_vref row at every corner, 34 points, in S2
+   * - P2
+     - With the key alone, single lost or extra tm_sck edges turn mode 1
+       into mode 2 and mode 2 into mode 3
+     - serious
+     - A fixed 01 trailer after the trim bits. An enumeration of every
+       single slip at every bit of all 256 mode and trim words found no
+       wrong decode, where the complement of mode and trim gave 4,590
+     - logic_failures row in S2
+   * - P3
+     - A replica powered only in its mode forms its channel through vpg, a
+       77 mV step
+     - serious
+     - The replica stays on and is steered (C6)
+     - vbe_entry, iref_entry and iref_exit rows in S2
+   * - P4
+     - A clock stopped in the gap raised the pending select on the next
+       frame's second edge
+     - moderate
+     - A gap edge with tm_sdi at 0 drops the pending select, and the tester
+       holds tm_sdi high in the gap
+     - logic bench cases with the clock stopped in the gap
+   * - P5
+     - Sinks modelled as I0 times a ratio miss by 15 % at the extreme
+       corners, and no sink slip could move a model figure
+     - moderate
+     - Each sink from its own run at three temperatures, pin at 1.5 V
+     - model_sink_error row; model_ibias rows; planted fault
+       sinks_unit_on_neighbour
+   * - P6
+     - A supply path with one zero passes unity near 0.5 MHz
+     - moderate
+     - A zero and a pole fitted to DC, 1 kHz and 100 kHz of one AC run
+     - model bench figures psrr_1k_error_db and psrr_100k_error_db in S2
+
+6 Review of the smaller test multiplexer
+========================================
+
+The multiplexer of C6 was reviewed before it was taken into the whole
+circuit, from the specification, the plan and its netlist alone. The
+reviewer simulated parts of it on the kit with ideal stand-ins for the
+core. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - VBE mode entered with the pin at 0 V reads 193 mV low after 0.2 ms
+       at -40 C, as the replica charges 50 pF with I0 alone
+     - serious
+     - The tester pre-drives the pin to 1.0 V or more before mode 1. The top
+       bench pre-drives to exactly 1.0 V
+     - readback_vbe row at every corner in S2
+   * - R2
+     - A 1.0 V force started at the decoding edge that leaves mode 2 pulls
+       VREF_RAW by 16 % through the closing gate
+     - serious
+     - Already a tester rule (M1): no pin action and no mode but 0 for 50 us
+       after mode 2. The reviewer had not seen the mode table
+     - iref_entry row; the top bench starts the force at the end of the
+       quiet time
+   * - R3
+     - A pre-drive to a fixed 1.2 V moves VREF by 1.2 % on a die whose
+       VREF_RAW is 15 mV off
+     - moderate
+     - Already a tester rule (M2): the pre-drive level is VREF read on the
+       vref pin, within 4 mV
+     - vref_entry row, pre-drive 4 mV low
+   * - R4
+     - During a flip the replica's drain reaches 2.8 V at 3.0 V and -40 C
+       and its cascode leaves saturation, against the netlist's comment
+     - minor
+     - Comment corrected. The kick is about 6 fC on vpg
+     - iref_entry and iref_exit rows (0.002 % at most in S2)
+   * - R5
+     - With vddl lost in VBE mode at ss_cold the VBE gate stays closed for
+       about 200 us
+     - minor
+     - No change. The datasheet states that the VBE and current gates open
+       within 0.3 ms of losing vddl
+     - datasheet section 4.4
+
+The same review found these to hold: a standing current of 0.266 uA at tt,
+the (kT/q) ln 2 offset of the VBE reading within 0.15 mV from -40 to 125 C,
+the replica current within 1.2 %, the level shifters at 1.62 V on vddl,
+the mux open with vddl absent on a supply ramp, break-before-make on every
+change, the VREF_RAW gate's closing time of 3.0 to 8.1 us, leakage onto
+VREF_RAW at 125 C, and the local bias start-up.
+
+7 Findings left open
 ====================
 
-The logic-bench cases of L4 have no run yet and are in ``signoff/pending``.
-Every other finding is covered by a run that CI makes, or by the runs of
-``make mismatch-300`` and ``make crossings``, which CI does not make.
+Only C9 is open. The stretch row on the test-mode shift is printed unmet,
+with the three attempts of the failures note, section 9. Every other
+finding is covered by a row of run S2, or by the runs of ``make crossings``
+and ``make mismatch-300``, which CI does not make.

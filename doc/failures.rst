@@ -228,7 +228,7 @@ The bench also swept the supply without using the corner's own vdd, and now
 starts the core at that supply before it steps from 3.0 to 3.6 V.
 
 6 Real-number model
-============
+===================
 
 
 10.1 Supply rejection read once a step
