@@ -75,12 +75,11 @@ tran 0.2u $&t_stop 0 2u uic
 * waveforms of the readings, for inspection
 wrdata leak_waves.csv v(test) i(vforce) icore_all v(xdut.vref_raw) v(xdut.vbe) v(vref)
 
-define window_mean(vector, t, at) mean(vector * (t ge (at - 5u)) * (t le at)) / mean((t ge (at - 5u)) * (t le at))
+.include bench/readings.inc
 let vref0   = window_mean(v(vref), time, t_read0)
 let idd0    = -window_mean(i(vdda_src), time, t_read0)
 let vbe0    = window_mean(v(xdut.vbe), time, t_read0)
 let vraw0   = window_mean(v(xdut.vref_raw), time, t_read0)
-let vt_ln2  = 8.617333e-5 * ($temp + 273.15) * ln(2)
 
 * signed readback errors without and with the leakage
 let vref_a  = (window_mean(v(test), time, t_vref_a) - vraw0) * 1000

@@ -63,7 +63,7 @@ def device_current(path, device, master):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the core branch current probes.")
+    parser = argparse.ArgumentParser(description="Write the core branch and supply current probes.")
     parser.add_argument("--extracted", type=pathlib.Path,
                         help="extracted netlist of the core, in place of its schematic")
     args = parser.parse_args()

@@ -73,9 +73,8 @@ wrdata top_waves.csv v(vref) v(test) v(xdut.vref_raw) v(xdut.vpg) v(xdut.vpc) v(
 + v(xdut.xtestmux.rep_out) v(xdut.xtestmux.vbe_copy) v(sel_vbe) v(sel_vref) v(sel_iref) i(vdda_src)
 + v(xdut.vbe) i(vforce) icore_all
 
-* readings, each the mean of the 5 us before its time; the time axis is
-* passed in, because ngspice binds a vector named in a define at once
-define window_mean(vector, t, at) mean(vector * (t ge (at - 5u)) * (t le at)) / mean((t ge (at - 5u)) * (t le at))
+* readings, each the mean of the 5 us before its time
+.include bench/readings.inc
 let vref0      = window_mean(v(vref), time, t_read0)
 let idd0       = -window_mean(i(vdda_src), time, t_read0)
 let idd0_core     = window_mean(idd_core_all, time, t_read0)
@@ -131,10 +130,6 @@ while time[check_index] lt t_read0
   let check_index = check_index + 1
 end
 .include bench/core_check.inc
-
-* The VBE channel's pnp carries half of Q3's current, so the tester adds
-* (kT/q) ln 2 at the die temperature to its reading.
-let vt_ln2 = 8.617333e-5 * ($temp + 273.15) * ln(2)
 
 if $?core_good
   let vref_mv           = vref0 * 1000
