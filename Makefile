@@ -69,28 +69,28 @@ flow:
 	@$(ROOT)/flow/run.sh
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn leaves
 # ----------------------------------------------------------------------------
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_GDS   := $(ROOT)/build/layout/pufref_core.gds
+LEAVES     ?= pufref_core pufref_startup pufref_cbias pufref_buffer pufref_sinks
+LEAF_GDS   := $(LEAVES:%=$(ROOT)/build/layout/%.gds)
+LEAF_NETS  := $(LEAVES:%=build/extracted/%.spice)
 
 .PHONY: layout lists
 
-layout: $(CORE_GDS)
+layout: $(LEAF_GDS)
 
-$(CORE_GDS): $(ROOT)/layout/pufref_core.tcl
-	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pufref_core.tcl
+$(ROOT)/build/layout/%.gds: $(ROOT)/layout/%.tcl $(ROOT)/layout/draw.tcl
+	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
 
-# Every bench simulates the extracted core, whose device names follow the
-# drawing, so the restore, noise and probe lists are remade from it.
-CORE_NET   := build/extracted/pufref_core.spice
-
+# Every bench simulates the extracted leaves, whose device names follow the
+# drawing, so the restore, noise and probe lists are remade from them.
 lists: layout
-	cd $(ROOT) && signoff extract signoff/pufref_core.toml
-	cd $(ROOT) && python3 bench/make_restore.py --extracted $(CORE_NET)
-	cd $(ROOT) && python3 bench/make_body_noise.py --extracted $(CORE_NET)
-	cd $(ROOT) && python3 bench/make_probes.py --extracted $(CORE_NET)
+	cd $(ROOT) && for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml || exit 1; done
+	cd $(ROOT) && python3 bench/make_restore.py $(LEAF_NETS:%=--extracted %)
+	cd $(ROOT) && python3 bench/make_body_noise.py $(LEAF_NETS:%=--extracted %)
+	cd $(ROOT) && python3 bench/make_probes.py $(LEAF_NETS:%=--extracted %)
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical

@@ -1,6 +1,6 @@
 * compliance.sp  Bias sink current across 0.5 to 2.5 V, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/idle.inc
 
@@ -59,6 +59,13 @@ if $?core_good
   echo "ibias1_err_pct = $&ibias1_err_pct"
   echo "ibias2_err_pct = $&ibias2_err_pct"
   echo "ibias3_err_pct = $&ibias3_err_pct"
+  let sink_errs = vector(4)
+  let sink_errs[0] = ibias0_err_pct
+  let sink_errs[1] = ibias1_err_pct
+  let sink_errs[2] = ibias2_err_pct
+  let sink_errs[3] = ibias3_err_pct
+  let worst_err_pct = vecmax(sink_errs)
+  echo "worst_err_pct = $&worst_err_pct"
 end
 .endc
 .end

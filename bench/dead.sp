@@ -1,6 +1,6 @@
 * dead.sp  Pufref start from its zero-current state, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/loads.inc
 .include bench/idle.inc
 
@@ -23,11 +23,11 @@ vth_src   vth_s  0  {vdd}
 * The transient starts from it without uic. Started with uic from 0 V, the
 * mirror's inner stack nodes rose to vdda in the first step and lifted vpg
 * 1.8 V above vdda through the gate capacitance.
-.ic v(xdut.vpg)={vdd} v(xdut.vpc)={vdd} v(xdut.vng)=0 v(xdut.xstartup.kick)=0
+.ic v(xdut.vpg)={vdd} v(xdut.vpc)={vdd} v(xdut.vng)=0 v(xdut.xreference.xstartup.kick)=0
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vdda_s) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src)
+save v(vref) v(vdda) v(vdda_s) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) i(vdda_src)
 .include bench/restore_top.inc
 
 * the transient operating point fallback is cut, so a failed solve fails

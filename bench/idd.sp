@@ -1,6 +1,6 @@
 * idd.sp  Pufref vdda current in normal mode, res_xhigh_po body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/idle.inc

@@ -1,6 +1,6 @@
 * leak.sp  Test-pin leakage against each readback, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 
@@ -61,7 +61,7 @@ ileak    tpin    0       pwl(0 0 {t_vref_a} 0 {t_vref_a + 1u} {leak} {t_vref_b} 
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vbe) v(xdut.vref_raw)
+save v(vref) v(vdda) v(test) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) v(xdut.vbe) v(xdut.vref_raw)
 + i(vdda_src) i(vforce)
 .include bench/probe_save.inc
 .include bench/restore_top.inc

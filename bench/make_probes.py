@@ -13,8 +13,8 @@ is simulated, so the lists are written from it. An extracted device may
 have drain and source exchanged, so each current is taken by its magnitude.
 
 Run from the project root: python3 bench/make_probes.py
-With --extracted NETLIST, the subcircuits of that netlist replace their
-schematics, as in bench/make_restore.py.
+With --extracted NETLIST, once for each drawn leaf, the subcircuits of that
+netlist replace their schematics, as in bench/make_restore.py.
 """
 
 import argparse
@@ -25,13 +25,15 @@ from make_restore import statements
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = "pufref_core"
-CORE_PATH = "xdut.xcore"
+CORE_PATH = "xdut.xreference.xcore"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # leaves on vdda: (instance path, subcircuit)
-SUPPLY_LEAVES = [("xdut.xcore", "pufref_core"), ("xdut.xstartup", "pufref_startup"),
-                 ("xdut.xcbias", "pufref_cbias"), ("xdut.xbuffer", "pufref_buffer"),
+SUPPLY_LEAVES = [("xdut.xreference.xcore", "pufref_core"),
+                 ("xdut.xreference.xstartup", "pufref_startup"),
+                 ("xdut.xreference.xcbias", "pufref_cbias"),
+                 ("xdut.xreference.xbuffer", "pufref_buffer"),
                  ("xdut.xtestmux", "pufref_testmux")]
 
 
@@ -64,13 +66,19 @@ def device_current(path, device, master):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the core branch and supply current probes.")
-    parser.add_argument("--extracted", type=pathlib.Path,
-                        help="extracted netlist of the core, in place of its schematic")
+    parser.add_argument("--extracted", type=pathlib.Path, action="append", default=[],
+                        help="extracted netlist of a drawn leaf, in place of its schematic")
     args = parser.parse_args()
 
-    netlist = args.extracted or ROOT / "circuit" / f"{CORE}.sp"
-    if not netlist.is_file():
-        sys.exit(f"make_probes: netlist {netlist} not found")
+    # the netlist that defines each leaf
+    sources = {}
+    for path in args.extracted:
+        if not path.is_file():
+            sys.exit(f"make_probes: netlist {path} not found")
+        for current, words, _ in statements(path):
+            if words[0].lower() == ".subckt":
+                sources[current] = path
+    netlist = sources.get(CORE, ROOT / "circuit" / f"{CORE}.sp")
     devices = branch_devices(netlist)
     if not devices:
         sys.exit(f"make_probes: no R1-side NMOS found in {netlist}")
@@ -80,10 +88,11 @@ def main():
     total = [f"* probe_core.inc  {header}",
              "let icore_all = " + " + ".join(f"abs({current})" for current in currents)]
 
-    supply = [f"* probe_supply.inc  written by bench/make_probes.py from {netlist.name} "
-              "and the schematics, do not edit"]
+    names = ", ".join(path.name for path in args.extracted) or "the schematics"
+    supply = [f"* probe_supply.inc  written by bench/make_probes.py from {names}"
+              + (" and the schematics" if args.extracted else "") + ", do not edit"]
     for path, leaf in SUPPLY_LEAVES:
-        source = netlist if leaf == CORE else ROOT / "circuit" / f"{leaf}.sp"
+        source = sources.get(leaf, ROOT / "circuit" / f"{leaf}.sp")
         leaf_currents = [device_current(path, device, master)
                          for device, master in supply_devices(source, leaf)]
         if not leaf_currents:
@@ -96,7 +105,7 @@ def main():
     (ROOT / "bench" / "probe_save.inc").write_text("\n".join(save) + "\n")
     (ROOT / "bench" / "probe_core.inc").write_text("\n".join(total) + "\n")
     (ROOT / "bench" / "probe_supply.inc").write_text("\n".join(supply) + "\n")
-    print(f"make_probes: {len(devices)} branch and {len(currents) - len(devices)} supply devices from {netlist}")
+    print(f"make_probes: {len(devices)} branch and {len(currents) - len(devices)} supply devices")
 
 
 if __name__ == "__main__":

@@ -7,9 +7,16 @@ res_xhigh_po body back the kit's tc1 and tc2, which ngspice drops when it
 turns the behavioural body into a B source.
 
 Run from the project root: python3 bench/make_restore.py
-With --extracted NETLIST, the subcircuits of that netlist (the drawn core as
+With --extracted NETLIST, the subcircuits of that netlist (a drawn leaf as
 signoff extracts it) replace their schematics, and restore_core.inc is
-written for bench/core.sp as well. --lists names the lists to write.
+written for bench/core.sp once the core is among them. --lists names the
+lists to write.
+
+A drawn leaf is simulated extracted in the models configuration and on its
+schematic in another leaf's configuration, which sets the variable
+schematic_LEAF (schematic_core, schematic_buffer) in its ngspice start-up
+lines. Each extracted leaf that holds a resistor therefore gets both lists,
+chosen by that variable.
 """
 
 import argparse
@@ -27,8 +34,7 @@ FIXED_WIDTH = re.compile(r"^sky130_fd_pr__res_xhigh_po_\d+p\d+$")
 # instance roots of each list: (instance path, subcircuit)
 LISTS = {
     "restore_top.inc": [("xdut", "pufref")],
-    "restore_loop.inc": [("xdut.xcore", "pufref_core"), ("xdut.xcbias", "pufref_cbias"),
-                         ("xdut.xstartup", "pufref_startup"), ("xdut.xbuffer", "pufref_buffer")],
+    "restore_loop.inc": [("xdut", "pufref_reference")],
 }
 # written only from an extracted core
 LISTS_EXTRACTED = {
@@ -89,6 +95,42 @@ def load_views(extracted, tool):
     return subcircuits
 
 
+def extracted_names(extracted):
+    """Names of the subcircuits that the extracted netlists define."""
+    return set(read_subcircuits(extracted))
+
+
+def view_switch(master):
+    """The start-up variable that puts a drawn leaf back on its schematic."""
+    return "schematic_" + master.removeprefix("pufref_")
+
+
+def restore_blocks(schematics, views, drawn, path, master):
+    """Yield (switch, schematic paths, extracted paths) down the hierarchy.
+
+    switch is None where the two views agree, and then the first list holds
+    the paths."""
+    if master in drawn:
+        schematic = list(resistor_paths(schematics, path, master))
+        extracted = list(resistor_paths(views, path, master))
+        if schematic or extracted:
+            yield view_switch(master), schematic, extracted
+        return
+    if master == RESISTOR or FIXED_WIDTH.match(master) or master not in views:
+        yield None, list(resistor_paths(views, path, master)), []
+        return
+    for instance, child in views[master]:
+        yield from restore_blocks(schematics, views, drawn, f"{path}.{instance}", child)
+
+
+def alter_lines(paths, indent=""):
+    lines = []
+    for path in paths:
+        lines.append(f"{indent}alter @b.{path}[tc1] = xhigh_tc1")
+        lines.append(f"{indent}alter @b.{path}[tc2] = 2.7e-6")
+    return lines
+
+
 def resistor_paths(subcircuits, path, master):
     if master == RESISTOR:
         yield f"{path}.{BODY_GENERIC}"
@@ -110,8 +152,10 @@ def main():
     args = parser.parse_args()
 
     subcircuits = load_views(args.extracted, "make_restore")
+    schematics = load_views([], "make_restore")
+    drawn = extracted_names(args.extracted)
     lists = dict(LISTS)
-    if args.extracted:
+    if "pufref_core" in drawn:
         lists.update(LISTS_EXTRACTED)
     if args.lists:
         unknown = set(args.lists) - set(lists)
@@ -119,22 +163,33 @@ def main():
             sys.exit(f"make_restore: no list {', '.join(sorted(unknown))} from these views")
         lists = {name: lists[name] for name in args.lists}
     for name, roots in lists.items():
-        paths = []
+        blocks = []
         for path, master in roots:
             if master not in subcircuits:
                 sys.exit(f"make_restore: subcircuit {master} not found in circuit/")
-            paths.extend(resistor_paths(subcircuits, path, master))
-        if not paths:
+            # a list rooted at a drawn leaf is only ever simulated extracted
+            root_drawn = drawn - {master}
+            blocks.extend(restore_blocks(schematics, subcircuits, root_drawn, path, master))
+        if not any(schematic or extracted for _, schematic, extracted in blocks):
             sys.exit(f"make_restore: no {RESISTOR} under the roots of {name}")
         source = ", ".join(str(p) for p in args.extracted) or "circuit/"
         out = [f"* {name}  written by bench/make_restore.py, do not edit",
                f"* from {source}",
                "* tc1 comes from the corner parameter xhigh_tc1 through .csparam"]
-        for path in paths:
-            out.append(f"alter @b.{path}[tc1] = xhigh_tc1")
-            out.append(f"alter @b.{path}[tc2] = 2.7e-6")
+        count = 0
+        for switch, schematic, extracted in blocks:
+            if switch is None:
+                out += alter_lines(schematic)
+                count += len(schematic)
+                continue
+            out.append(f"if $?{switch}")
+            out += alter_lines(schematic, "  ")
+            out.append("else")
+            out += alter_lines(extracted, "  ")
+            out.append("end")
+            count += len(extracted)
         (ROOT / "bench" / name).write_text("\n".join(out) + "\n")
-        print(f"make_restore: {name}, {len(paths)} resistors")
+        print(f"make_restore: {name}, {count} resistors")
 
 
 if __name__ == "__main__":

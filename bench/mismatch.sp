@@ -1,6 +1,6 @@
 * mismatch.sp  Pufref VREF of one mismatch sample, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/idle.inc

@@ -10,7 +10,7 @@
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src)
+save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) i(vdda_src)
 .include bench/restore_top.inc
 
 * ----------------------------------------------------------------------------

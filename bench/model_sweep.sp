@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vbe) v(xdut.vref_raw)
+save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) v(xdut.vbe) v(xdut.vref_raw)
 + i(vdda_src) i(vload0) i(vload1) i(vload2) i(vload3)
 .include bench/restore_top.inc
 

@@ -1,6 +1,6 @@
 * noise.sp  Pufref output noise at the vref pin, body noise restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/idle.inc

@@ -1,18 +1,6 @@
 * pm.sp  Reference buffer loop gain with 10 pF by Tian probe, body TC restored
 
-.include circuit/pufref.sp
-
-* ----------------------------------------------------------------------------
-* Reference with the buffer loop brought out
-* ----------------------------------------------------------------------------
-* The leaves are wired as in pufref, except that the buffer's inverting input
-* is a port, so the probe can sit between vref and inn.
-.subckt pufref_loop vdda vss vref inn
-xstartup  vdda vss vpg vpc vnc                  pufref_startup
-xcore     vdda vss vpg vpc vref_raw vbe         pufref_core
-xcbias    vdda vss vpg vpc vnc vng              pufref_cbias
-xbuffer   vdda vss vpg vpc vref_raw inn vref    pufref_buffer
-.ends pufref_loop
+.include bench/circuit.inc
 
 .csparam xhigh_tc1 = {xhigh_tc1}
 .param t_ramp0 = 10u
@@ -20,7 +8,11 @@ xbuffer   vdda vss vpg vpc vref_raw inn vref    pufref_buffer
 
 vdda_src  vdda_s  0  pwl(0 0 {t_ramp0} 0 {t_ramp0 + t_ramp} {vdd})
 rdda      vdda_s  vdda  10
-xdut      vdda  0  vref  inn  pufref_loop
+* the reference with the buffer's inverting input brought out, so the
+* probe can sit between vref and inn
+xdut      vdda  0  vref  inn  vpg  vpc  vnc  vng  vref_raw  vbe
++         ibias0  ibias1  ibias2  ibias3  pufref_reference
+.include bench/loads.inc
 .param cload = 10p
 cref      vref  0  {cload}
 
@@ -44,6 +36,9 @@ meas tran idd_avg avg i(vdda_src) from=190u to=200u
 let check_vref  = vref_end
 let check_idd   = -idd_avg
 let check_index = length(time) - 1
+set check_vpg = vpg
+set check_vpc = vpc
+set check_vng = vng
 .include bench/core_check.inc
 wrnodev settled_tran.ic
 set vref_settled = "$&vref_end"

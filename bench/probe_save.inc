@@ -1,33 +1,33 @@
 * probe_save.inc  written by bench/make_probes.py from pufref_core.spice, do not edit
-save @m.xdut.xcore.x13.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.x30.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.x91.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.x101.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xcore.x0.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x11.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x16.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x24.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x39.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x52.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x54.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x60.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x62.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x63.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x72.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x103.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcore.x113.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xstartup.xps1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xstartup.xpu1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcbias.xpc1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcbias.xpg1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xcbias.xpn1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xbuffer.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xbuffer.xsrc1a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xbuffer.xsrc2a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xbuffer.xsrc3a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xbuffer.xsrc4a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xbuffer.xsrc5a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x13.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x30.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x91.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x101.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x0.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x11.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x16.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x24.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x39.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x52.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x54.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x60.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x62.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x63.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x72.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x103.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcore.x113.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xstartup.xps1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xstartup.xpu1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcbias.xpc1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcbias.xpg1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcbias.xpn1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.xsrc1a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.xsrc2a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.xsrc3a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.xsrc4a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.xsrc5a.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xtestmux.xbias_pd1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xtestmux.xbias_p1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xtestmux.xvbe_latn.msky130_fd_pr__pfet_g5v0d10v5[id]

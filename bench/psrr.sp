@@ -1,6 +1,6 @@
 * psrr.sp  Pufref supply rejection at the vref pin, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/idle.inc

@@ -1,6 +1,6 @@
 * seq.sp  Pufref power sequencing and start-up cases, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/loads.inc
 
 .csparam xhigh_tc1 = {xhigh_tc1}
@@ -36,7 +36,7 @@ vth_src   vth_s  0  pwl(0 0 10u 0 20u {vdd})
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src)
+save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) i(vdda_src)
 + v(xdut.xtestmux.en_vbe) v(xdut.xtestmux.en_vref) v(xdut.xtestmux.en_iref)
 .include bench/restore_top.inc
 * ngspice binds a vector named in a define when it is defined, so the time

@@ -1,6 +1,6 @@
 * startup.sp  Pufref start-up from a 10 us supply ramp, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/idle.inc

@@ -1,6 +1,6 @@
 * supply.sp  R1-side NMOS Early voltage and VREF supply gain, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/loads.inc
 .include bench/idle.inc
 
@@ -47,8 +47,8 @@ evth_src  vth_s  0  vdda  0  1
 * Their difference is dID/dVDS at each settled point, which the core's own
 * devices can't give without a probe inside the block. The followers draw
 * no current from the core.
-egate     rgate     0       xdut.xcore.nb   0  1
-esource   rsource   0       xdut.xcore.r1t  0  1
+egate     rgate     0       xdut.xreference.xcore.nb   0  1
+esource   rsource   0       xdut.xreference.xcore.r1t  0  1
 edrain    rdrain    0       xdut.vpg        0  1
 vdrainup  rdrainup  rdrain  10m
 vid0      rdrain    rd0     0
@@ -68,7 +68,7 @@ xrep1d  rd1  rgate  rsource  0  sky130_fd_pr__nfet_g5v0d10v5  w=5  l=10  ad=1.45
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src) i(vid0) i(vid1)
+save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) i(vdda_src) i(vid0) i(vid1)
 .include bench/restore_top.inc
 
 let t_stop = t_settle + 7 * t_step

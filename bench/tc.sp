@@ -1,13 +1,13 @@
 * tc.sp  Pufref VREF over -40 to 125 C, res_xhigh_po body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/idle.inc
 
 .control
 set num_threads=1
-save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) i(vdda_src)
+save v(vref) v(vdda) v(vth_s) v(vthp) v(xdut.vpg) v(xdut.vpc) v(xdut.vng) i(vdda_src)
 .include bench/restore_top.inc
 
 * ----------------------------------------------------------------------------

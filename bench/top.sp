@@ -1,6 +1,6 @@
 * top.sp  Pufref with its test-mode controller, normal and test modes, body TC restored
 
-.include circuit/pufref.sp
+.include bench/circuit.inc
 .include bench/fixture.inc
 .include bench/loads.inc
 .include bench/tester.inc

@@ -76,19 +76,4 @@ xrz     stage1   zero   vss      sky130_fd_pr__res_xhigh_po    w=0.69  l=65
 * 3.55 pF sets GBW near 110 kHz with the pair's 2.5 uS
 xcc     zero     out    sky130_fd_pr__cap_mim_m3_1    w=42    l=42
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cwtail    tail     vss    4f
-cwtmid    tailmid  vss    1f
-cwtcas    tailcas  vss    1f
-cwstage1  stage1   vss    5f
-cwmirror  mirror   vss    3f
-cwsmid    srcmid   vss    3f
-cwsout    srcout   vss    2f
-cwzero    zero     vss    2f
-cwout     out      vss    5f
-cwinp     inp      vss    2f
-cwinn     inn      vss    2f
-
 .ends pufref_buffer

@@ -16,17 +16,13 @@ xpc2  vpc   vpc   pc1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=20  ad=0.29
 xnc1  vpc   vng   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10   l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ----------------------------------------------------------------------------
-* Sink reference diode vng
+* Sink reference current
 * ----------------------------------------------------------------------------
-* matched mirror unit, so the sinks follow I0
+* matched mirror unit, so the sinks follow I0; its diode is in pufref_sinks
 xpg1  pg1   vpg   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xpg2  pg2   vpg   pg1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xpg3  pg3   vpg   pg2   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xpg4  vng   vpc   pg3   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
-
-* LV-cascoded sink unit, same devices as one quarter of a sink
-xng2  vng   vnc   ng1   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
-xng1  ng1   vng   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10   l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ----------------------------------------------------------------------------
 * NMOS cascode gate vnc
@@ -40,15 +36,5 @@ xpn2  vnc   vpc   pn1   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1   ad=1.16
 * long diode sets vnc one sink VDS above the cascode's VGS, sized for
 * 2 uA a sink at ff_hot
 xnn1  vnc   vnc   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
-
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cw1   vpc   vss   15f
-cw2   vng   vss   15f
-cw3   vnc   vss   10f
-cw4   ng1   vss   2f
-cw5   pg3   vss   2f
-cw6   pn1   vss   2f
 
 .ends pufref_cbias

@@ -5,6 +5,14 @@
 .subckt pufref_sinks vss vnc vng ibias0 ibias1 ibias2 ibias3
 
 * ----------------------------------------------------------------------------
+* Reference unit
+* ----------------------------------------------------------------------------
+* one sink unit as a diode under its own cascode takes the reference
+* current from pufref_cbias, so vng copies I0 into every sink unit
+xng2  vng   vnc   ng1   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xng1  ng1   vng   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58
+
+* ----------------------------------------------------------------------------
 * Sinks, four units each
 * ----------------------------------------------------------------------------
 * W/L of 20 a sink keeps the stack under 0.35 V at 2 uA, ff_hot; L = 2 um
@@ -44,19 +52,5 @@ xc3a  ibias3 vnc  ib3   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1  ad=2.9  a
 xc3b  ibias3 vnc  ib3   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xc3c  ibias3 vnc  ib3   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xc3d  ibias3 vnc  ib3   vss   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
-
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cw1   vng   vss   40f
-cw2   vnc   vss   40f
-cw3   ibias0 vss  20f
-cw4   ibias1 vss  20f
-cw5   ibias2 vss  20f
-cw6   ibias3 vss  20f
-cw7   ib0   vss   3f
-cw8   ib1   vss   3f
-cw9   ib2   vss   3f
-cw10  ib3   vss   3f
 
 .ends pufref_sinks

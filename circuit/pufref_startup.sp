@@ -97,10 +97,4 @@ xnkc6  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad
 xnkc7  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkc8  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cw1    kick   vss    5f
-cw2    sense  vss    3f
-
 .ends pufref_startup

@@ -38,7 +38,26 @@ def run(folder, *arguments):
 
 
 def alters(path):
-    return [line for line in path.read_text().splitlines() if line.startswith("alter")]
+    return [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("alter")]
+
+
+def branches(path):
+    """The alter lines of each branch of the first view switch, by name."""
+    found = {}
+    branch = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["if"]:
+            branch = words[1]
+            found[branch] = []
+        elif words[:1] == ["else"]:
+            branch = "else"
+            found[branch] = []
+        elif words[:1] == ["end"]:
+            return found
+        elif branch and line.strip().startswith("alter"):
+            found[branch].append(line.strip())
+    return found
 
 
 def test_schematic_lists_name_the_core_instances(tmp_path):
@@ -46,7 +65,8 @@ def test_schematic_lists_name_the_core_instances(tmp_path):
     result = run(folder)
     assert result.returncode == 0, result.stderr
     lines = alters(folder / "bench" / "restore_top.inc")
-    assert "alter @b.xdut.xcore.xr1a.brbody[tc1] = xhigh_tc1" in lines
+    assert "alter @b.xdut.xreference.xcore.xr1a.brbody[tc1] = xhigh_tc1" in lines
+    assert "if $?schematic_core" not in (folder / "bench" / "restore_top.inc").read_text()
     assert not (folder / "bench" / "restore_core.inc").exists()
 
 
@@ -59,9 +79,21 @@ def test_extracted_core_reaches_the_body_through_the_kit_wrapper(tmp_path):
                     for name in ("x3", "x7", "x40")
                     for tc, value in (("tc1", "xhigh_tc1"), ("tc2", "2.7e-6"))]
     top = alters(folder / "bench" / "restore_top.inc")
-    assert "alter @b.xdut.xcore.x7.x0.brbody[tc1] = xhigh_tc1" in top
-    assert not any(".xr1a." in line for line in top)
+    assert "alter @b.xdut.xreference.xcore.x7.x0.brbody[tc1] = xhigh_tc1" in top
     assert any(".xbuffer." in line for line in top)
+
+
+def test_drawn_core_keeps_its_schematic_list_behind_the_switch(tmp_path):
+    folder, netlist = project_copy(tmp_path)
+    result = run(folder, "--extracted", str(netlist))
+    assert result.returncode == 0, result.stderr
+    found = branches(folder / "bench" / "restore_top.inc")
+    assert set(found) == {"$?schematic_core", "else"}
+    schematic = found["$?schematic_core"]
+    assert len(schematic) == 2 * 30
+    assert all(".xcore.xr" in line for line in schematic)
+    assert found["else"][0] == "alter @b.xdut.xreference.xcore.x3.x0.brbody[tc1] = xhigh_tc1"
+    assert not any(".xcore.xr" in line for line in found["else"])
 
 
 def test_lists_limits_what_is_written(tmp_path):
