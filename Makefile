@@ -149,6 +149,22 @@ mismatch-300:
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# TC spread over mismatch seeds, outside CI
+# ----------------------------------------------------------------------------
+# The tc bench on 30 fixed seeds at tt, two cores. The box TC of each seed
+# comes from its post, and the list gives the median and the largest.
+TC_SPREAD_OUT := build/tc-spread
+.PHONY: tc-spread
+
+tc-spread: lists
+	@mkdir -p build
+	signoff sim signoff/pufref.toml tc --corner tt --samples 30 -j 2 \
+	    --out $(TC_SPREAD_OUT) > $(TC_SPREAD_OUT).log 2>&1; status=$$?; \
+	cat $(TC_SPREAD_OUT).log; \
+	python3 measure/samples.py $(TC_SPREAD_OUT)/spec/tc tc_ppm || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
 # The shortest bench of each block at the crossings of bench/crossings.toml:

@@ -124,8 +124,8 @@ ss_cold and ff_hot on the schematic, and the pytest tests in ``tests/``.
 
 The whole first circuit was read again as netlists and waveforms at tt,
 ss_cold and ff_hot. Its findings, their fixes and the runs that cover them
-are listed in the table below. Run S1 is ``make test`` on the extracted core,
-as described in section 7 of the datasheet.
+are listed in the table below. Run S1 is the ``make test`` of that version,
+with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ as described in section 7 of the datasheet.
        ngspice's transient fallback is cut, so a failed solve fails the run.
        The TC curve is one settled ramp transient per temperature.
        ``measure/settled.py`` checks every saved node against the rails
-     - every bench of run S1; ``make mismatch-300`` (datasheet section 3.3);
+     - every bench of run S1; ``make mismatch-300`` (datasheet section 3.5);
        ``make crossings`` (``doc/crossings.rst``)
    * - C2
      - Entering VBE mode took VREF from 1.209 V to 0.64 V for about 70 us.
@@ -248,7 +248,7 @@ the substrate.
 The landed design with its core drawn was run again at further corners and
 tester loads. The findings, their fixes and the runs that cover them are
 listed in the table below. Run S2 is the clean-clone CI run of datasheet
-section 7, and X2 the crossings run.
+section 9, and X2 the crossings run.
 
 .. list-table::
    :header-rows: 1

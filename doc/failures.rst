@@ -5,8 +5,8 @@ Pufref design failures
 Each failure met while the circuit was brought up and its core drawn is
 listed below with its cause and its fix. Figures up to section 4.1 are from
 ``signoff sim`` runs of the bench named, on the schematic. Later figures are
-from the same kind of run with the core extracted, or from run S1 where it
-is named (datasheet section 7).
+from the same kind of run with the core extracted, or from the run named,
+which ``doc/design_review.rst`` or the datasheet's section 9 defines.
 
 1 Start-up
 ==========
@@ -231,8 +231,8 @@ starts the core at that supply before it steps from 3.0 to 3.6 V.
 ===================
 
 
-10.1 Supply rejection read once a step
---------------------------------------
+6.1 Supply rejection read once a step
+-------------------------------------
 
 The model bench first drove its 1 kHz sine on vdda in 400 steps a period
 and read VREF once in each step. The supply path's zero answers every step
@@ -246,8 +246,8 @@ timer step is now a hundredth of the supply path's time constant, and the
 model reads its own response within 0.02 dB (model bench, tt, ss_cold and
 ff_hot).
 
-10.2 Start-up moved by the supply ramp
---------------------------------------
+6.2 Start-up moved by the supply ramp
+-------------------------------------
 
 The model reset its supply path to vdda when the supply passed the start-up
 threshold, while the 10 us ramp was still rising. The path's zero then added
@@ -255,16 +255,16 @@ millivolts to VREF during the settle, and the model's start-up read 57.81 us
 against the transistors' 58.05 us at tt. The supply path now rests at vdda
 until the settle begins, and the start-up error is 0.01 to 0.05 us.
 
-10.3 VBE reading not settled at ss_cold
----------------------------------------
+6.3 VBE reading not settled at ss_cold
+--------------------------------------
 
 The fit reads VBE on the test pin, which charges its 50 pF from 0 V with the
 replica's current. At ss_cold and -40 C the pin still moved by 9.2 mV in
 20 us at 200 us, and the model bench refused the point. That mode now runs
 for 400 us.
 
-10.4 Readings below the measure's resolution
---------------------------------------------
+6.4 Readings below the measure's resolution
+-------------------------------------------
 
 ngspice's meas keeps seven digits, and an echo six. The current-mode reading
 was first taken as the drop across the tester's 100 ohm at 1.0 V, about
@@ -272,15 +272,15 @@ was first taken as the drop across the tester's 100 ohm at 1.0 V, about
 test pin now reads the current. The supply points are written with wrdata,
 because an echo rounds VREF to 10 uV, 1 % of the supply gain.
 
-10.5 Model defaults not found by Icarus
----------------------------------------
+6.5 Model defaults not found by Icarus
+--------------------------------------
 
 Icarus looks for an included file in the working folder and the -I folders,
 not beside the file that includes it. The model's include of its typical
 parameters failed when the model was compiled from the project root without
 -I rtl. The model now names rtl/pufref_model_tt.svh from the project root,
 where every command starts.
-=======
+
 7 Test path current
 ===================
 
@@ -406,7 +406,7 @@ simulated. A PTAT source of 1.2 nA at tt gives 0.68 nA at ss_cold and
 leaves +0.8 mV and -0.9 mV, and a tester of 10 Gohm would see a shift of
 1.2 mV from the compensation alone. The shift would then depend on the
 instrument, which a reference must not do.
-=======
+
 10 Start-up at the skewed corners
 =================================
 
@@ -497,3 +497,4 @@ injector units the start-up at 3.0 V and -40 C fell to 64, 56 and 41 us,
 but the peak rose to 1394, 1428 and 1461 mV, so 16 units were kept and the
 overshoot is not removed. A clean fix needs an injection that does not
 grow with the supply.
+

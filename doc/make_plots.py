@@ -17,6 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "pufref" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+TITLE_SIZE = 10
 
 
 def columns(path):
@@ -31,7 +32,7 @@ def vref_temperature():
     axis.plot(data[0], data[1] * 1e3, marker=".")
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF against temperature, tt, 3.3 V, extracted core")
+    axis.set_title("VREF over temperature, tt, 3.3 V, leaves extracted", fontsize=TITLE_SIZE)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "vref_temperature.png", dpi=100)
@@ -44,7 +45,7 @@ def startup():
         axis.plot(data[0] * 1e6, data[1], label=corner)
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("VREF (V)")
-    axis.set_title("Start-up from a 10 us ramp at 10 us, extracted core")
+    axis.set_title("Start-up from a 10 us ramp, leaves extracted", fontsize=TITLE_SIZE)
     axis.legend()
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -59,7 +60,7 @@ def psrr():
         axis.semilogx(data[0], -20 * np.log10(magnitude), label=corner)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    axis.set_title("Supply rejection at vref with 10 pF, extracted core")
+    axis.set_title("Supply rejection at vref, 10 pF, leaves extracted", fontsize=TITLE_SIZE)
     axis.legend()
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()

@@ -6,17 +6,19 @@
 
 Usage: python3 measure/samples.py FOLDER FIGURE
 
-FOLDER holds one folder a sample (``tt_sample_N``) with its run.log. A sample
-whose log prints no ``FIGURE = number`` line, or holds an ngspice error line,
-or whose post.log holds a line other than ``name = number``, is voided, as
-signoff voids it, and the lines that say why are printed with it.
-The count, mean and extremes of the printed values follow. The command exits
-non-zero when any sample is voided or no sample is found.
+FOLDER holds one folder a sample (``tt_sample_N``) with its run.log. The
+figure is read from run.log, or from post.log for a figure that the bench's
+post prints. A sample whose logs print no ``FIGURE = number`` line, or whose
+run.log holds an ngspice error line, or whose post.log holds a line other than
+``name = number``, is voided, as signoff voids it, and the lines that say why
+are printed with it. The count, mean, median and extremes of the values follow.
+The command exits non-zero when any sample is voided or no sample is found.
 """
 
 import math
 import pathlib
 import re
+import statistics
 import sys
 
 ERRORS = re.compile(r"^\s*error\b|out of range for", re.IGNORECASE)
@@ -85,6 +87,10 @@ def main(arguments):
     for number, path in samples:
         value, reason = read_sample(path / "run.log", figure)
         post = read_post(path / "post.log")
+        if value is None and reason.startswith("no line") and not post:
+            posted, _ = read_sample(path / "post.log", figure)
+            if posted is not None:
+                value, reason = posted, ""
         if value is not None and post:
             value, reason = None, " | ".join(post[:2])
         if value is None:
@@ -97,7 +103,9 @@ def main(arguments):
     print(f"{figure}: {len(values)} samples read, {len(voided)} voided")
     if values:
         mean = sum(values) / len(values)
-        print(f"{figure}: mean {mean:.6g}, lowest {min(values):.6g}, highest {max(values):.6g}")
+        median = statistics.median(values)
+        print(f"{figure}: mean {mean:.6g}, median {median:.6g}, "
+              f"lowest {min(values):.6g}, highest {max(values):.6g}")
     return 1 if voided else 0
 
 
