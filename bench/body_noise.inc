@@ -1,5 +1,5 @@
 * body_noise.inc  written by bench/make_body_noise.py, do not edit
-* from build/extracted/pufref_core.spice
+* from build/extracted/pufref_core.spice, build/extracted/pufref_startup.spice, build/extracted/pufref_cbias.spice, build/extracted/pufref_buffer.spice, build/extracted/pufref_sinks.spice
 fbody0  xdut.xreference.xcore.x2.x0.t1  xdut.xreference.xcore.x2.x0.t2  vbody0  1
 vbody0  nbody0  0  0
 rbody0  nbody0  0  1meg
@@ -102,6 +102,21 @@ rbody32  nbody32  0  1meg
 fbody33  xdut.xreference.xcore.x114.x0.t1  xdut.xreference.xcore.x114.x0.t2  vbody33  1
 vbody33  nbody33  0  0
 rbody33  nbody33  0  1meg
-fbody34  xdut.xreference.xbuffer.xrz.t1  xdut.xreference.xbuffer.xrz.t2  vbody34  1
+fbody34  xdut.xreference.xbuffer.x7.x0.t1  xdut.xreference.xbuffer.x7.x0.t2  vbody34  1
 vbody34  nbody34  0  0
 rbody34  nbody34  0  1meg
+fbody35  xdut.xreference.xbuffer.x11.x0.t1  xdut.xreference.xbuffer.x11.x0.t2  vbody35  1
+vbody35  nbody35  0  0
+rbody35  nbody35  0  1meg
+fbody36  xdut.xreference.xbuffer.x39.x0.t1  xdut.xreference.xbuffer.x39.x0.t2  vbody36  1
+vbody36  nbody36  0  0
+rbody36  nbody36  0  1meg
+fbody37  xdut.xreference.xbuffer.x43.x0.t1  xdut.xreference.xbuffer.x43.x0.t2  vbody37  1
+vbody37  nbody37  0  0
+rbody37  nbody37  0  1meg
+fbody38  xdut.xreference.xbuffer.x46.x0.t1  xdut.xreference.xbuffer.x46.x0.t2  vbody38  1
+vbody38  nbody38  0  0
+rbody38  nbody38  0  1meg
+fbody39  xdut.xreference.xbuffer.x52.x0.t1  xdut.xreference.xbuffer.x52.x0.t2  vbody39  1
+vbody39  nbody39  0  0
+rbody39  nbody39  0  1meg

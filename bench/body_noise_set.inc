@@ -1,5 +1,5 @@
 * body_noise_set.inc  written by bench/make_body_noise.py, do not edit
-* from build/extracted/pufref_core.spice
+* from build/extracted/pufref_core.spice, build/extracted/pufref_startup.spice, build/extracted/pufref_cbias.spice, build/extracted/pufref_buffer.spice, build/extracted/pufref_sinks.spice
 * kit body: rs (l - 0.0592) / (w - 0.056 + 2 polycd), TC about 27 C
 let body_tc = 1 + xhigh_tc1 * ($temp - 27) + 2.7e-6 * ($temp - 27)^2
 let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
@@ -70,5 +70,15 @@ let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody32 = $&body_ohm
 let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody33 = $&body_ohm
-let body_ohm = body_rs * 64.9408 / (0.6340 + 2 * body_polycd) * body_tc
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
 alter rbody34 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody35 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody36 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody37 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody38 = $&body_ohm
+let body_ohm = body_rs * 14.9408 / (0.6340 + 2 * body_polycd) * body_tc
+alter rbody39 = $&body_ohm

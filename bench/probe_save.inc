@@ -17,17 +17,17 @@ save @m.xdut.xreference.xcore.x63.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xreference.xcore.x72.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xreference.xcore.x103.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xreference.xcore.x113.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xstartup.xps1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xstartup.xpu1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcbias.xpc1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcbias.xpg1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcbias.xpn1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.xsrc1a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.xsrc2a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.xsrc3a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.xsrc4a.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.xsrc5a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xstartup.x14.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xstartup.x22.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcbias.x0.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcbias.x3.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xcbias.x8.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.x1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.x24.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.x30.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.x33.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.x37.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xreference.xbuffer.x40.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xtestmux.xbias_pd1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xtestmux.xbias_p1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xtestmux.xvbe_latn.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -1,5 +1,5 @@
 * restore_core.inc  written by bench/make_restore.py, do not edit
-* from build/extracted/pufref_core.spice
+* from build/extracted/pufref_core.spice, build/extracted/pufref_startup.spice, build/extracted/pufref_cbias.spice, build/extracted/pufref_buffer.spice, build/extracted/pufref_sinks.spice
 * tc1 comes from the corner parameter xhigh_tc1 through .csparam
 alter @b.xcore.x2.x0.brbody[tc1] = xhigh_tc1
 alter @b.xcore.x2.x0.brbody[tc2] = 2.7e-6

@@ -1,5 +1,5 @@
 * restore_top.inc  written by bench/make_restore.py, do not edit
-* from build/extracted/pufref_core.spice
+* from build/extracted/pufref_core.spice, build/extracted/pufref_startup.spice, build/extracted/pufref_cbias.spice, build/extracted/pufref_buffer.spice, build/extracted/pufref_sinks.spice
 * tc1 comes from the corner parameter xhigh_tc1 through .csparam
 if $?schematic_core
   alter @b.xdut.xreference.xcore.xr1a.brbody[tc1] = xhigh_tc1
@@ -132,5 +132,26 @@ else
   alter @b.xdut.xreference.xcore.x114.x0.brbody[tc1] = xhigh_tc1
   alter @b.xdut.xreference.xcore.x114.x0.brbody[tc2] = 2.7e-6
 end
-alter @b.xdut.xreference.xbuffer.xrz.brbody[tc1] = xhigh_tc1
-alter @b.xdut.xreference.xbuffer.xrz.brbody[tc2] = 2.7e-6
+if $?schematic_buffer
+  alter @b.xdut.xreference.xbuffer.xrza.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.xrza.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.xrzb.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.xrzb.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.xrzc.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.xrzc.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.xrzd.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.xrzd.brbody[tc2] = 2.7e-6
+else
+  alter @b.xdut.xreference.xbuffer.x7.x0.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.x7.x0.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.x11.x0.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.x11.x0.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.x39.x0.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.x39.x0.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.x43.x0.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.x43.x0.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.x46.x0.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.x46.x0.brbody[tc2] = 2.7e-6
+  alter @b.xdut.xreference.xbuffer.x52.x0.brbody[tc1] = xhigh_tc1
+  alter @b.xdut.xreference.xbuffer.x52.x0.brbody[tc2] = 2.7e-6
+end

@@ -69,10 +69,14 @@ xcas    out      vpc    srcout   vdda     sky130_fd_pr__pfet_g5v0d10v5  w=10    
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* Rz is 205 kohm, 1.28 (1 + CL/Cc)/gm2, because the stage1 and mirror
-* capacitance pull the second pole below gm2/CL. It is the same poly as the
-* core's R1, which sets gm2, so gm2 Rz holds over the corners.
-xrz     stage1   zero   vss      sky130_fd_pr__res_xhigh_po    w=0.69  l=65
+* Rz is 189 kohm, four of the core's 15 um units in series, or
+* 1.18 (1 + CL/Cc)/gm2, because the stage1 and mirror capacitance pull the
+* second pole below gm2/CL. It is the same poly as the core's R1, which sets
+* gm2, so gm2 Rz holds over the corners.
+xrza    stage1   rza    vss      sky130_fd_pr__res_xhigh_po    w=0.69  l=15
+xrzb    rza      rzb    vss      sky130_fd_pr__res_xhigh_po    w=0.69  l=15
+xrzc    rzb      rzc    vss      sky130_fd_pr__res_xhigh_po    w=0.69  l=15
+xrzd    rzc      zero   vss      sky130_fd_pr__res_xhigh_po    w=0.69  l=15
 * 3.55 pF sets GBW near 110 kHz with the pair's 2.5 uS
 xcc     zero     out    sky130_fd_pr__cap_mim_m3_1    w=42    l=42
 

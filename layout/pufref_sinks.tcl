@@ -76,8 +76,10 @@ set order       {dummy 0 1 2 3 0 1 2 3 ref 3 2 1 0 3 2 1 0 dummy}
 set pitch       3.58
 set block_x     14.5
 set ring_x1     $block_x
-set first_x     [expr {$ring_x1 + 1.0 + $unit_half_w}]
-set ring_x2     [expr {$first_x + ([llength $order] - 1) * $pitch + $unit_half_w + 1.0}]
+# The end dummies stand 1.6 um inside the ring. At 1.0 um the ring's and the
+# dummies' HVI disagreed in the GDS output.
+set first_x     [expr {$ring_x1 + 1.6 + $unit_half_w}]
+set ring_x2     [expr {$first_x + ([llength $order] - 1) * $pitch + $unit_half_w + 1.6}]
 set unit_y      0.0
 set cas_y       [expr {$unit_y + 2 * $half_h + 1.2}]
 set ring_y1     [expr {$unit_y - $half_h - 1.0}]

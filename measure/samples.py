@@ -87,7 +87,8 @@ def main(arguments):
     for number, path in samples:
         value, reason = read_sample(path / "run.log", figure)
         post = read_post(path / "post.log")
-        if value is None and reason.startswith("no line") and not post:
+        # a figure that the post prints, unless the run itself had errors
+        if value is None and not ERRORS.search(reason) and not post:
             posted, _ = read_sample(path / "post.log", figure)
             if posted is not None:
                 value, reason = posted, ""
