@@ -129,6 +129,10 @@ test: cosim lists
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/pufref_core.toml
+	signoff run signoff/pufref_startup.toml
+	signoff run signoff/pufref_cbias.toml
+	signoff run signoff/pufref_buffer.toml
+	signoff run signoff/pufref_sinks.toml
 	signoff run signoff/pufref.toml
 
 # ----------------------------------------------------------------------------

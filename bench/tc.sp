@@ -24,7 +24,9 @@ let index = 0
 set tc_good
 foreach tc_temp -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp = $tc_temp
-  tran 0.5u 200u 0 2u uic
+  * At tt and 65 C with the leaves extracted, a 2 us step let the ramp fall
+  * into the res_xhigh_po false state, the R2 chain near -1 MV.
+  tran 0.5u 200u 0 1u uic
   set tran_plot = $curplot
   meas tran vref_end avg v(vref) from=190u to=200u
   meas tran vref_ago avg v(vref) from=170u to=180u

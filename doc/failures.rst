@@ -498,3 +498,87 @@ but the peak rose to 1394, 1428 and 1461 mV, so 16 units were kept and the
 overshoot is not removed. A clean fix needs an injection that does not
 grow with the supply.
 
+
+11 Drawn leaves
+===============
+
+11.1 Cascode bias collapsed without the sinks
+---------------------------------------------
+
+Once the sinks' reference diode and its cascode moved from the cascode bias
+into pufref_sinks, the core and loop-gain decks, which wired their own
+leaves, had no diode on vng. vng charged to vdda through the cascode bias's
+source, xnc1 pulled vpc down and every low-voltage cascode left saturation,
+yet VREF_RAW moved by only 1 to 3 mV and the supply current stayed inside
+the core-on window. The core deck run without the sinks (run K1) read
+1210.81 mV at tt with vpg - vpc at 1.846 V and vng at 3.300 V. Both decks
+now instantiate the leaves through the inner level of circuit/pufref.sp
+with the sinks, and the core-on check also holds vpg - vpc and vng to a
+window at the corner, which refused run K1 at every corner.
+
+11.2 HVI of the end devices against the tap ring
+------------------------------------------------
+
+Magic reported "parent and child disagree" on the HVI layer when it wrote
+the sinks, where the end dummies stood 1.0 um inside the ring, and the
+cascode bias, where xnc1 did. The device's HVI and the ring's were cut
+apart in a sliver narrower than the layer's rules. The end devices now
+stand 1.6 um inside their rings. DRC of the written GDS had passed in both
+cases.
+
+11.3 Buffer's zero node open
+----------------------------
+
+The first drawn buffer failed LVS with zero open at the capacitor. Its
+metal3 to metal4 via was painted 0.2 um square, below Magic's 0.32 um
+contact size, so no cut reached the GDS. It is now painted 0.32 um square.
+
+11.4 Buffer's cascode gates open
+--------------------------------
+
+The kit generator gives each finger of a multi-finger device its own gate
+strap. Only one finger of xtailc and of xcas was contacted, so LVS found
+their other fingers' gates floating. The straps are now bridged in metal1.
+
+11.5 Notch at a metal3 riser
+----------------------------
+
+The vpc line in metal3 ended at the centre of its riser and left a notch
+under the 0.3 um minimum width at the joint (met3.1). The line now runs
+past the riser by half its width.
+
+11.6 Loop-gain bench without a figure after Rz was redrawn
+----------------------------------------------------------
+
+Once Rz became four units in the schematic, the restore lists still named
+the single device xrz, and the pm bench printed no figure at any corner.
+The lists are generated from the extracted leaves by ``make lists``, which
+now runs over all five drawn leaves, and were remade.
+
+11.7 Every seed of the TC spread voided
+---------------------------------------
+
+The first ``make tc-spread`` listed all 30 seeds as voided. The list took
+the tc bench's "core check" lines, which it prints at every temperature,
+as the reason for a missing figure, but the box TC is printed by the
+bench's post and not in its log. The list now reads a figure from the post
+when the run itself has no error. The 30 runs themselves were sound.
+
+11.8 Load sweep short of the drop-out at ff_hot
+-----------------------------------------------
+
+The first load bench swept the sourced current to 1.5 uA, which at ff_hot
+was still inside the 1 mV band, so the limit read as the end of the sweep.
+The sweep now goes to 3 uA.
+
+11.9 TC point in the resistor's false state
+-------------------------------------------
+
+With the five leaves extracted, the tc bench at tt refused its 65 C point,
+and the model bench's sweep the same point. The ramp transient at a 2 us
+largest step fell into the res_xhigh_po false state: VBE near -14 MV and
+the R2 chain's inner nodes near -1 MV, VREF at 2.75 V and 1.9 mA flowing
+back into the supply. The same point at a 1 us step, at 0.5 us, or with
+Gear integration settles at 1208.6 mV with 4.97 uA from vdda (scratch copies
+of the bench through ``signoff sim``). Both temperature sweeps now take a
+1 us largest step.

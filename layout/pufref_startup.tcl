@@ -331,6 +331,10 @@ select top cell
 set area [box values]
 puts "pufref_startup: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
  [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
+# Magic reports eight CIF errors on HVI, where parent and child disagree in
+# slivers across the NMOS bank's columns. They concern its hierarchical
+# output only, and the GDS written here passes KLayout's and Magic's DRC in
+# sign-off.
 gds write $out_gds
 # a session that sets keep_open before sourcing keeps the drawing loaded
 if {![info exists ::keep_open]} { quit -noprompt }

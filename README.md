@@ -90,12 +90,14 @@ module of `$PYTHON_EXE`. Neither is needed by CI.
 
 Two commands do all the set-up on a fresh machine with these tools.
 
-- `make sim` builds the controller's co-simulation library, draws the core,
-  extracts it and runs the whole circuit at typical. It prints VREF, the
+- `make sim` builds the controller's co-simulation library, draws the five
+  drawn leaves, extracts them and runs the whole circuit at typical. It prints VREF, the
   bias currents and the readbacks from the top bench, then the supply
   current from the idd bench.
 - `make test` does the same builds, runs the Python tests, prints
-  `signoff/pending` and runs `signoff run` on `signoff/pufref_core.toml` and
+  `signoff/pending` and runs `signoff run` on the configuration of each
+  drawn leaf (`signoff/pufref_core.toml`, `pufref_startup.toml`,
+  `pufref_cbias.toml`, `pufref_buffer.toml` and `pufref_sinks.toml`) and
   then on `signoff/pufref.toml`. It fails on SIGNOFF FAIL or ERROR. CI runs
   it through `.ci/run`, which first installs the pinned Python packages of
   `requirements.txt`.
@@ -104,10 +106,11 @@ Other targets serve the design work.
 
 | Target | Action |
 |---|---|
-| `make layout` | draws the core from `layout/pufref_core.tcl` into `build/layout/pufref_core.gds` |
-| `make lists` | extracts the drawn core and rewrites the restore, body noise and probe lists from it |
+| `make layout` | draws the five drawn leaves from `layout/pufref_LEAF.tcl` into `build/layout/pufref_LEAF.gds` |
+| `make lists` | extracts the drawn leaves and rewrites the restore, body noise and probe lists from them |
 | `make generated` | rewrites the generated bench includes and test cases from their scripts |
 | `make mismatch-300` | runs 300 fixed mismatch seeds at tt and lists every voided sample, outside CI |
+| `make tc-spread` | runs the tc bench on 30 fixed mismatch seeds at tt and gives the median and largest TC, outside CI |
 | `make crossings` | runs the shortest bench of each block at the crossings of `bench/crossings.toml`, outside CI |
 | `make logic` | runs the controller's self-checking bench around the model in Icarus |
 | `make reset` | runs the reset test on the controller's RTL and on its gates from Yosys |
@@ -117,7 +120,7 @@ Other targets serve the design work.
 `python3 doc/make_plots.py` redraws the datasheet curves after a sign-off
 run, `python3 doc/make_crossings.py` the figure tables of
 `doc/crossings.rst` after `make crossings`, and `$PYTHON_EXE
-doc/plot_layout.py` the layout picture after `make layout`.
+doc/plot_layout.py` the layout pictures after `make layout`.
 
 ## Layout of the project
 
@@ -128,9 +131,9 @@ The folders of the project hold the following.
 | circuit/ | one SPICE leaf a file, and pufref.sp, the top level |
 | bench/ | ngspice decks of the sign-off benches and their includes |
 | rtl/ | test-mode controller, its co-simulation wrapper, its logic bench and reset test, and the real-number model |
-| layout/ | Magic script that draws the core |
+| layout/ | Magic scripts of the drawn leaves and their shared drawing helpers |
 | flow/ | OpenROAD flow configuration, constraints and script of the controller |
 | measure/ | box-method TC, PSRR, settled-state, sample checks and the model fit used by the benches |
 | tests/ | pytest tests, their cases and the planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the whole circuit and of each drawn leaf, the locked limits and the pending list |
 | doc/ | datasheet, crossings, design review, design failures and curves |
