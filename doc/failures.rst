@@ -564,12 +564,19 @@ as the reason for a missing figure, but the box TC is printed by the
 bench's post and not in its log. The list now reads a figure from the post
 when the run itself has no error. The 30 runs themselves were sound.
 
-11.8 Load sweep short of the drop-out at ff_hot
------------------------------------------------
+11.8 Load limits read from a false operating point
+--------------------------------------------------
 
-The first load bench swept the sourced current to 1.5 uA, which at ff_hot
-was still inside the 1 mV band, so the limit read as the end of the sweep.
-The sweep now goes to 3 uA.
+The first load bench swept the vref load with ngspice's DC sweep after the
+settled ramp. At ss_cold the sweep's own first point put VREF at 1.279 V
+against the settled 1.207 V, so every shift was read from a false state and
+gave a source limit of 0.925 uA. A slow load ramp in a transient was tried
+next, but the buffer's recovery from the ramp's start held VREF 1 to 4 mV
+off for hundreds of microseconds, and repeated operating points met the
+res_xhigh_po body out of range for ^ in gmin stepping. The bench now holds
+each load step for 60 us in one transient from the settled state and reads
+the end of each step, and a step still moving by 0.1 mV in 20 us ends the
+staircase. It reads 0.65 uA of sourced current at ss_cold.
 
 11.9 TC point in the resistor's false state
 -------------------------------------------
