@@ -136,37 +136,31 @@ test: cosim lists
 	signoff run signoff/pufref.toml
 
 # ----------------------------------------------------------------------------
-# Far mismatch seeds, outside CI
+# Fixed mismatch seeds, outside CI
 # ----------------------------------------------------------------------------
-# 300 fixed seeds of the mismatch bench at tt on two cores. signoff prints
-# the sigma, and the sample list names every voided sample and why. The
-# target fails if there is one.
-MISMATCH_OUT := build/mismatch-300
-.PHONY: mismatch-300
-
-mismatch-300:
+# One bench at tt on fixed seeds, two cores: $(1) bench, $(2) seeds, $(3)
+# figure, $(4) run folder. The sample list names every voided sample and
+# why, and the target fails if there is one.
+define seeded_run
 	@mkdir -p build
-	signoff sim signoff/pufref.toml mismatch --corner tt --samples 300 -j 2 \
-	    --out $(MISMATCH_OUT) > $(MISMATCH_OUT).log 2>&1; status=$$?; \
-	cat $(MISMATCH_OUT).log; \
-	python3 measure/samples.py $(MISMATCH_OUT)/spec/mismatch vref_mv || status=1; \
+	signoff sim signoff/pufref.toml $(1) --corner tt --samples $(2) -j 2 \
+	    --out $(4) > $(4).log 2>&1; status=$$?; \
+	cat $(4).log; \
+	python3 measure/samples.py $(4)/spec/$(1) $(3) || status=1; \
 	exit $$status
+endef
 
-# ----------------------------------------------------------------------------
-# TC spread over mismatch seeds, outside CI
-# ----------------------------------------------------------------------------
-# The tc bench on 30 fixed seeds at tt, two cores. The box TC of each seed
-# comes from its post, and the list gives the median and the largest.
+# signoff prints the sigma of VREF over 300 seeds, and the list gives the
+# box TC's median and largest over 30.
+MISMATCH_OUT  := build/mismatch-300
 TC_SPREAD_OUT := build/tc-spread
-.PHONY: tc-spread
+.PHONY: mismatch-300 tc-spread
+
+mismatch-300: lists
+	$(call seeded_run,mismatch,300,vref_mv,$(MISMATCH_OUT))
 
 tc-spread: lists
-	@mkdir -p build
-	signoff sim signoff/pufref.toml tc --corner tt --samples 30 -j 2 \
-	    --out $(TC_SPREAD_OUT) > $(TC_SPREAD_OUT).log 2>&1; status=$$?; \
-	cat $(TC_SPREAD_OUT).log; \
-	python3 measure/samples.py $(TC_SPREAD_OUT)/spec/tc tc_ppm || status=1; \
-	exit $$status
+	$(call seeded_run,tc,30,tc_ppm,$(TC_SPREAD_OUT))
 
 # ----------------------------------------------------------------------------
 # Crossings, outside CI

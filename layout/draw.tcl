@@ -4,6 +4,35 @@
 # Sourced by each layout/pufref_LEAF.tcl after the kit's magicrc. Units are
 # um on the 5 nm grid.
 
+drc off
+snap internal
+set out_dir build/layout
+
+# ----------------------------------------------------------------------------
+# Leaf cell
+# ----------------------------------------------------------------------------
+
+proc open_leaf {name} {
+    file mkdir $::out_dir
+    cellname create $name
+    load $name
+}
+
+# Prints the size and writes build/layout/NAME.gds. A session that sets
+# keep_open before sourcing the script keeps the drawing loaded.
+proc write_leaf {name} {
+    select top cell
+    set area [box values]
+    puts "$name: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
+ [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
+    gds write $::out_dir/$name.gds
+    if {![info exists ::keep_open]} { quit -noprompt }
+}
+
+# ----------------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------------
+
 proc grid {v} { return [expr {round($v * 200.0)}] }
 
 proc rect {x1 y1 x2 y2} {

@@ -5,12 +5,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pufref_buffer.tcl
 # Writes build/layout/pufref_buffer.gds. Units are um on the 5 nm grid.
 
-drc off
-snap internal
-set out_dir  build/layout
-set out_gds  $out_dir/pufref_buffer.gds
-file mkdir $out_dir
-
 source layout/draw.tcl
 
 # metal3 to metal4, pads 0.5 and 0.4 square
@@ -53,8 +47,7 @@ set resistor_cell  [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0
 set cap_cell       [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                         w 42 l 42 wmax 42 lmax 42]
 
-cellname create pufref_buffer
-load pufref_buffer
+open_leaf pufref_buffer
 
 # finger pitch, first column and first finger from the origin, gate strap
 #                  pitch   column0   finger0   strap y   strap half
@@ -477,13 +470,7 @@ pin zero   m4 $res_left [expr {$zero_y + 3.0}]
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
-set area [box values]
 # Magic reports one CIF error on HVI, where parent and child disagree along
 # the foot of the NMOS ring. It concerns its hierarchical output only, and
 # the GDS written here passes KLayout's and Magic's DRC in sign-off.
-puts "pufref_buffer: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
- [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
-gds write $out_gds
-# a session that sets keep_open before sourcing keeps the drawing loaded
-if {![info exists ::keep_open]} { quit -noprompt }
+write_leaf pufref_buffer

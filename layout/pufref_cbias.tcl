@@ -5,12 +5,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pufref_cbias.tcl
 # Writes build/layout/pufref_cbias.gds. Units are um on the 5 nm grid.
 
-drc off
-snap internal
-set out_dir  build/layout
-set out_gds  $out_dir/pufref_cbias.gds
-file mkdir $out_dir
-
 source layout/draw.tcl
 
 # ----------------------------------------------------------------------------
@@ -32,8 +26,7 @@ set sink_cell    [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
 set vnc_cell     [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
                       w 1 l 10 nf 1 guard 0]
 
-cellname create pufref_cbias
-load pufref_cbias
+open_leaf pufref_cbias
 
 # mirror unit w=5 l=20: drain and source columns, gate straps top and bottom
 set mir_col      10.145
@@ -237,10 +230,4 @@ foreach net {vdda vss vpg vpc vnc vng} {
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
-set area [box values]
-puts "pufref_cbias: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
- [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
-gds write $out_gds
-# a session that sets keep_open before sourcing keeps the drawing loaded
-if {![info exists ::keep_open]} { quit -noprompt }
+write_leaf pufref_cbias

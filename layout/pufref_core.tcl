@@ -5,12 +5,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pufref_core.tcl
 # Writes build/layout/pufref_core.gds. Units are um on the 5 nm grid.
 
-drc off
-snap internal
-set out_dir  build/layout
-set out_gds  $out_dir/pufref_core.gds
-file mkdir $out_dir
-
 source layout/draw.tcl
 
 # ----------------------------------------------------------------------------
@@ -29,8 +23,7 @@ set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p
                        w 0.69 l 15 nx 34 guard 1]
 set pnp_cell      sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 
-cellname create pufref_core
-load pufref_core
+open_leaf pufref_core
 
 # mirror unit w=5 l=20: drain and source columns, gate straps top and bottom
 set mir_col      10.145
@@ -524,13 +517,7 @@ foreach net $spine_nets {
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
-set area [box values]
-puts "pufref_core: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
- [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
 # Magic reports eight CIF errors on HVI, where parent and child disagree
 # over the abutted 5 V devices. They concern its hierarchical output only,
 # and the GDS written here passes KLayout's and Magic's DRC in sign-off.
-gds write $out_gds
-# a session that sets keep_open before sourcing keeps the drawing loaded
-if {![info exists ::keep_open]} { quit -noprompt }
+write_leaf pufref_core

@@ -5,12 +5,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pufref_sinks.tcl
 # Writes build/layout/pufref_sinks.gds. Units are um on the 5 nm grid.
 
-drc off
-snap internal
-set out_dir  build/layout
-set out_gds  $out_dir/pufref_sinks.gds
-file mkdir $out_dir
-
 source layout/draw.tcl
 
 # ----------------------------------------------------------------------------
@@ -24,8 +18,7 @@ set unit_cell    [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
 set cascode_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
                       w 10 l 1 nf 1 guard 0]
 
-cellname create pufref_sinks
-load pufref_sinks
+open_leaf pufref_sinks
 
 # sink unit w=10 l=2: source and drain columns, gate straps top and bottom
 set unit_col      1.145
@@ -218,10 +211,4 @@ foreach net $spine_nets {
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
-set area [box values]
-puts "pufref_sinks: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
- [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
-gds write $out_gds
-# a session that sets keep_open before sourcing keeps the drawing loaded
-if {![info exists ::keep_open]} { quit -noprompt }
+write_leaf pufref_sinks

@@ -5,12 +5,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pufref_startup.tcl
 # Writes build/layout/pufref_startup.gds. Units are um on the 5 nm grid.
 
-drc off
-snap internal
-set out_dir  build/layout
-set out_gds  $out_dir/pufref_startup.gds
-file mkdir $out_dir
-
 source layout/draw.tcl
 
 # ----------------------------------------------------------------------------
@@ -28,8 +22,7 @@ set release_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
 set kick_cell    [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
                       w 0.42 l 4 nf 1 guard 0]
 
-cellname create pufref_startup
-load pufref_startup
+open_leaf pufref_startup
 
 # stack unit w=0.42 l=20: drain and source columns, gate straps top and bottom
 set stk_col      10.145
@@ -327,14 +320,8 @@ foreach net {vdda vss vpg vpc vnc kick sense} {
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
-set area [box values]
-puts "pufref_startup: [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x\
- [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
 # Magic reports eight CIF errors on HVI, where parent and child disagree in
 # slivers across the NMOS bank's columns. They concern its hierarchical
 # output only, and the GDS written here passes KLayout's and Magic's DRC in
 # sign-off.
-gds write $out_gds
-# a session that sets keep_open before sourcing keeps the drawing loaded
-if {![info exists ::keep_open]} { quit -noprompt }
+write_leaf pufref_startup
