@@ -41,24 +41,25 @@ C10    ff_3v6_cold_passive_low     ff       3.6 V  -40 C   low        1.98 V  -2
 2 Run
 =====
 
-Every figure below comes from run X2, one run of ``make crossings`` on
-commit 8bc0671. The target builds the controller library, draws and
-extracts the core, remakes the restore, noise and probe lists, and then
-runs ``signoff sim bench/crossings.toml core startup dead compliance pm psrr
-idd top seq supply -j 2``. The configuration bench/crossings.toml holds the
-crossings and the benches and no row. Its pufref_core cell is the extracted
-layout, the netlist that signoff extracts with Magic from
-build/layout/pufref_core.gds with parasitic capacitance and no resistance.
-The other blocks are the schematics with junction areas and estimated wire
-loads, and the controller runs as Verilator code through d_cosim in the top
-bench. Each run's log and deck are kept in build/crossings/spec.
+Every figure below comes from run X3, on commit db3b0bc. It ran the
+command of ``make crossings``, ``signoff sim bench/crossings.toml core
+startup dead compliance pm psrr idd top seq supply``, with -j 8 in place of
+the target's -j 2, in the clean clone of the datasheet's run S3 after its
+builds. The configuration bench/crossings.toml holds the crossings and the
+benches and no row. Its core, start-up, cascode bias, buffer and sinks are
+the extracted layouts, the netlists that signoff extracts with Magic from
+build/layout with parasitic capacitance and no resistance. The test
+multiplexer is the schematic with junction areas and estimated wire loads,
+the nets between leaves carry estimated wire loads, and the controller runs
+as Verilator code through d_cosim in the top bench. Each run's log and deck
+are kept in build/crossings/spec.
 
 The benches and the blocks that they cover are listed in the table below.
 
 ==========  ======================================  ===========================================================
 Bench       Block                                   Run
 ==========  ======================================  ===========================================================
-core        drawn core, start-up, cascode bias      10 us supply ramp, 200 us, VREF_RAW of the core
+core        drawn core, start-up, bias, sinks       10 us supply ramp, 200 us, VREF_RAW of the core
 startup     start-up in the whole circuit           10 us supply ramp, 210 us, VREF within 1 %
 dead        start-up in the whole circuit           supplies up, vpg and vpc at vdda, 300 us, VREF within 1 %
 compliance  cascode bias and sinks                  sink pins held at 1.5 V, then swept from 0.5 to 2.5 V
@@ -72,8 +73,9 @@ supply      core                                    settled points from 3.0 to 3
 
 Every bench checks that the core is on before it prints a figure (VREF
 within 1150 to 1250 mV, vdda current within a factor of 3 of its PTAT value
-at the crossing, vpg at least 0.2 V past the PMOS threshold). The check
-passed in all 100 runs. The pm and psrr benches take their operating
+at the crossing, vpg at least 0.2 V past the PMOS threshold, vpg - vpc and
+vng within a factor of 2 of their designed values). The check passed in
+all 100 runs. The pm and psrr benches take their operating
 point from a DC solve that must agree with the settled ramp transient
 within 1 mV on VREF, and measure/settled.py found every node within the
 rails.
@@ -96,19 +98,23 @@ Every row is met at every crossing, except the stretch row test_shift,
 which is unmet here as at the sign-off corners. The points below are what
 the crossings show beyond the rows.
 
-- Start-up from the ramp takes at most 57.9 us (C1) and from a dead start
-  at most 33.6 us (C7), within the project's 80 us margin rows at every
-  crossing. The skewed corner C8, which took 91.8 us in the earlier design,
-  now takes 55.6 us.
-- At 3.6 V and -40 C VREF overshoots during start-up, to 1381 mV on the
-  ramp and 1511 mV from a dead start with low passives (C10). At 3.0 V the
-  peak is the final value. No row holds the peak.
+- Start-up from the ramp takes at most 60.9 us (C1) and from a dead start
+  at most 39.0 us (C1), within the project's 80 us margin rows at every
+  crossing. The skewed corner C8, which took 91.8 us in the first design,
+  takes 58.2 us.
+- At 3.6 V and -40 C VREF overshoots during start-up, to 1309 mV on the
+  ramp and 1682 mV from a dead start with low passives (C10). With only the
+  core extracted (run X2 at commit 8bc0671) these peaks were 1381 and
+  1511 mV. At 3.0 V the ramp's peak is the final value. No row holds the
+  peak.
 - The Early voltage of the R1-side NMOS is lowest at the skewed cold corner,
   65.3 V (C8), and highest hot.
 - The vdda current is PTAT and reaches 7.67 uA at ff, 3.0 V and 125 C with
   low passives (C2). The specification's 8 uA holds at typical only.
 - The largest transmission-gate drive with vddl 1 ms late is 0.29 V (C3,
   C5), 0.21 V below the project's 0.5 V limit.
+- The phase margin is lowest at fs, 3.6 V and 125 C (C9), 68.5 degrees, and
+  the PSRR at sf, 3.0 V and -40 C (C8), 45.9 dB.
 - The VREF_RAW gate takes up to 20.6 us to close (C8), within the 50 us
   quiet time after mode 2.
 - The test-mode shift of 0.93 to 1.87 mV is set by the 1 Gohm tester load on

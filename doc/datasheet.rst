@@ -14,14 +14,17 @@ cascoded sinks deliver 4 I0 each. A serial test mode routes VBE, VREF_RAW or
 a replica of I0 to the test pin. A real-number SystemVerilog model stands in
 for the block in chip-level simulations.
 
-The core and output branch, the leaf pufref_core, are drawn in Magic and
-extracted. Every figure marked "extracted core" comes from a simulation in
-which pufref_core is the extracted layout and the start-up, cascode bias,
-buffer, sinks and test multiplexer are schematics with junction areas and
-estimated wire loads. Figures marked "model" come from the real-number
-model. The runs are named in section 9. The corners are tt (3.3 V, 27 C),
-ss_cold (ss, high resistance and capacitance, 3.0 V, -40 C) and ff_hot (ff,
-low resistance and capacitance, 3.6 V, 125 C).
+The core and output branch, start-up, cascode bias, buffer and sinks are
+drawn in Magic and extracted. Every figure marked "extracted" comes from a
+simulation in which these five leaves are extracted layouts and the test
+multiplexer is a schematic with junction areas and estimated wire loads. The
+nets between leaves carry estimated wire loads until the top assembly is
+drawn. Figures marked "extracted core" come from the earlier runs in which
+only pufref_core was extracted and the other leaves were schematics. Figures
+marked "model" come from the real-number model. The runs are named in
+section 9. The corners are tt (3.3 V, 27 C), ss_cold (ss, high resistance
+and capacitance, 3.0 V, -40 C) and ff_hot (ff, low resistance and
+capacitance, 3.6 V, 125 C).
 
 2 Pins
 ======
@@ -52,26 +55,29 @@ tester.
 3.1 Main figures
 ----------------
 
-The characteristics below are the results of run S2 on the extracted core.
-The typical value is at tt, and the minimum and maximum are taken over the
-three corners unless the condition names one corner. signoff's own table
-marks these rows "met on the schematic", because the other five blocks are
-not drawn.
+The characteristics below are the results of run S3 with five leaves
+extracted. The typical value is at tt, and the minimum and maximum are taken
+over the three corners unless the condition names one corner. signoff's own
+table marks these rows "met on the schematic", because the test multiplexer
+is not drawn.
 
 ===============================  =======  =======  =======  ======  ==========================
 Parameter                        Min      Typ      Max      Unit    Condition
 ===============================  =======  =======  =======  ======  ==========================
 VREF                             1206.0   1209.0   1209.0   mV      lowest at ff_hot
-Temperature coefficient                   11.2     50       ppm/C   box method, -40 to 125 C, tt
-VREF sigma                                7.08     12       mV      30 fixed seeds, tt
+Temperature coefficient                   11.4     50       ppm/C   box method, -40 to 125 C, tt
+TC over mismatch                          15.4     23.8     ppm/C   median and largest, 30 seeds, tt
+VREF sigma                                8.87     12       mV      30 fixed seeds, tt
 Supply current                            4.12     8        uA      tt, bias outputs excluded
-PSRR at 1 kHz                    47.3     50.1     52.2     dB      10 pF on vref
+PSRR at 1 kHz                    46.0     48.7     51.1     dB      10 pF on vref
 Supply gain at DC                         2.43     2.67     mV/V    3.0 to 3.6 V, settled
 Output resistance at DC          128      145      165      ohm     vref, 1 Hz
-Start-up to 1 %                           30.3     57.9     us      10 us supply ramp
-Buffer phase margin              69.8     75.5     81.6     deg     10 pF on vref
+Load sourced from vref           0.65     1.0      1.9      uA      VREF within 1 mV
+Load sunk into vref              40       80       135      uA      VREF within 1 mV
+Start-up to 1 %                           36.1     60.9     us      10 us supply ramp
+Buffer phase margin              69.0     74.4     80.1     deg     10 pF on vref
 Bias sink current                0.573    1.007    1.972    uA      pin at 1.5 V
-Bias sink change                          0.35     0.56     %       pin 0.5 to 2.5 V
+Bias sink change                          0.49     0.81     %       pin 0.5 to 2.5 V
 VBE readback error                        0.28     0.36     mV      1 Gohm and 50 pF tester
 VREF_RAW readback error                   1.40     1.90     mV      1 Gohm and 50 pF tester
 Replica readback error                    0.38     0.67     %       pin forced to 1.0 V
@@ -79,17 +85,19 @@ VREF shift in test mode                   1.37     1.87     mV      stretch limi
 VREF excursion on a mode change                    0.43     %       tester rules of section 4.3
 ===============================  =======  =======  =======  ======  ==========================
 
-The VREF_RAW node has an output resistance of 1.16 Mohm at tt and 1.57 Mohm
-at ss_cold, so the 1 Gohm tester moves it by 1 to 2 mV. The buffered VREF
-follows it, which is why the shift in test mode misses its 0.5 mV stretch
-limit. Three attempts to meet that limit are recorded in
-``doc/failures.rst``, section 9. None fits the current budgets.
+The TC over mismatch comes from ``make tc-spread`` (run T1) and the load
+limits from the load bench (run L1, section 3.3). The VREF_RAW node has an
+output resistance of 1.16 Mohm at tt and 1.57 Mohm at ss_cold, so the 1 Gohm
+tester moves it by 1 to 2 mV. The buffered VREF follows it, which is why the
+shift in test mode misses its 0.5 mV stretch limit. Three attempts to meet
+that limit are recorded in ``doc/failures.rst``, section 9. None fits the
+current budgets.
 
 3.2 Supply current by block
 ---------------------------
 
 The vdda current of each leaf is the sum of the currents of its devices on
-vdda, read by the top bench in normal mode after start-up (run S2). The
+vdda, read by the top bench in normal mode after start-up (run S3). The
 plan's budgets at 27 C and tt are given beside them in the table below.
 Every branch is PTAT, so the currents scale with the corner.
 
@@ -98,58 +106,83 @@ Block                Budget  tt      ss_cold  ff_hot  Note
 ===================  ======  ======  =======  ======  ==============================
 Core and output      1.50    1.510   0.859    2.957   4 I0 in the core, 2 I0 out
 Start-up             0.05    0.047   0.027    0.072   sense copy and pull-up
-Cascode bias         0.75    0.763   0.461    1.432
-Buffer               1.50    1.529   0.988    2.722   2 % over its budget
+Cascode bias         0.75    0.763   0.461    1.432   I0 copy for the sinks' diode
+Buffer               1.50    1.531   0.991    2.723   2 % over its budget
 Test multiplexer     0.30    0.268   0.153    0.526   replica of I0 and local bias
-Total                4.10    4.118   2.488    7.710   uA
+Total                4.10    4.119   2.491    7.711   uA
 ===================  ======  ======  =======  ======  ==============================
 
 The buffer draws 2 % over its 1.5 uA budget at tt, because its tail and
 load units are short stacks whose ratio to the core unit is not exact. Over
 the crossings of section 3.6 the largest supply current is 7.67 uA, at ff,
-3.0 V and 125 C with low passives (run X2). At ff_hot, a sign-off corner, it
+3.0 V and 125 C with low passives (run X3). At ff_hot, a sign-off corner, it
 is 7.71 uA. The specification's 8 uA holds at typical.
 
 3.3 Output and load
 -------------------
 
 The buffer's closed-loop output resistance at 1 Hz is 145 ohm at tt, 165 ohm
-at ss_cold and 128 ohm at ff_hot (psrr bench, run S2). Its phase margin
+at ss_cold and 128 ohm at ff_hot (psrr bench, run S3). Its phase margin
 stays at 55 degrees or more at every corner for a load from 1 pF to 21 pF
-on vref. The binding corner is ff_hot, which reads 55.9 degrees at 21 pF
-and 54.9 degrees at 22 pF. The phase margin against the load is listed in
-the table below (run P1).
+on vref. The binding corner is ff_hot, which reads 55.5 degrees at 21 pF
+and 54.6 degrees at 22 pF. The phase margin against the load is listed in
+the table below (run P2).
 
 ========  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner    1 pF   5 pF   10 pF  15 pF  21 pF  22 pF  27 pF  33 pF  47 pF
 ========  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt        91.8   84.1   75.5   68.4   -      60.8   56.5   52.4   45.3
-ss_cold   96.8   89.7   81.6   74.7   -      67.0   62.6   58.3   50.8
-ff_hot    87.4   79.0   69.8   62.5   55.9   54.9   50.8   46.9   40.3
+tt        89.8   82.5   74.4   67.5   61.0   60.0   55.9   51.8   44.8
+ss_cold   94.4   87.8   80.1   73.4   66.9   65.9   61.7   57.4   50.1
+ff_hot    85.7   77.7   69.0   62.0   55.5   54.6   50.5   46.6   40.1
 ========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The output stage sinks through ten NMOS units driven by the second stage,
+but sources only what its five PTAT source units carry, about five times
+I0, which is least at ss_cold. A DC load on vref must stay within the
+limits in the table below, which hold VREF within 1 mV of its unloaded
+value (load bench, run L1). Each load is held for 60 us in one transient
+from the settled state, in steps of 50 nA when sourcing and 5 uA when
+sinking. Beyond the source limit VREF falls away.
+
+========  ==============  ==============  ============================
+Corner    Sourced, 1 mV   Sunk, 1 mV      VREF change at 1 mA sunk
+========  ==============  ==============  ============================
+tt        1.00 uA         80 uA           +3.26 mV
+ss_cold   0.65 uA         135 uA          +2.55 mV
+ff_hot    1.90 uA         40 uA           +5.19 mV
+========  ==============  ==============  ============================
+
+A resistive divider or a leaky net on vref must draw less than 0.65 uA.
+The output stage is kept as drawn, so more sourced current, which would
+cost supply current in the source units, is not offered.
 
 3.4 Noise
 ---------
 
-The output noise at the vref pin was taken by ``.noise`` on the extracted
-core, at a DC operating point held to the settled supply ramp. The kit's
-res_xhigh_po body is a B source with no noise of its own, so the bench adds
-a noise current of 4kT/R across each body. The figures are listed in the
-table below (run N2).
+The output noise at the vref pin was taken by ``.noise`` with five leaves
+extracted, at a DC operating point held to the settled supply ramp. The
+kit's res_xhigh_po body is a B source with no noise of its own, so the bench
+adds a noise current of 4kT/R across each body of the core and of the
+buffer's Rz. The figures are listed in the table below (run N3).
 
 ========  ==================  ====================  ======================
 Corner    Spot at 1 kHz       0.1 to 10 Hz          10 Hz to 100 kHz
 ========  ==================  ====================  ======================
-tt        1745 nV/rtHz        101.2 uV rms          204.8 uV rms
-ss_cold   1957 nV/rtHz        116.8 uV rms          213.6 uV rms
-ff_hot    1512 nV/rtHz        84.2 uV rms           191.7 uV rms
+tt        1745 nV/rtHz        101.2 uV rms          204.1 uV rms
+ss_cold   1957 nV/rtHz        116.8 uV rms          212.8 uV rms
+ff_hot    1512 nV/rtHz        84.2 uV rms           190.9 uV rms
 ========  ==================  ====================  ======================
+
+Each of Rz's four bodies adds 4.24 uV rms from 10 Hz to 100 kHz at tt, and
+its two dummies none, as read from the bench's per-device noise summaries
+in a scratch copy (run N3R).
 
 3.5 Mismatch over 300 seeds
 ---------------------------
 
 ``make mismatch-300`` runs the mismatch bench at tt with 300 fixed seeds,
-ten times the 30 that CI runs, each a ramp transient from zero (run M2).
+ten times the 30 that CI runs, each a ramp transient from zero (run M2,
+extracted core).
 The results are listed in the table below.
 
 =======================  ====================
@@ -162,21 +195,23 @@ Sigma of VREF            6.49 mV
 Lowest and highest VREF  1193.30, 1228.46 mV
 =======================  ====================
 
-The sigma meets the specification's 12 mV, and the 30 seeds of run S2 read
-7.08 mV.
+The sigma meets the specification's 12 mV. The 30 seeds of run S2 read
+7.08 mV with the core extracted, and those of run S3 read 8.87 mV with five
+leaves extracted.
 
 3.6 Crossings
 -------------
 
 The shortest bench of each block was run once at ten crossings of process,
 supply, temperature and passives outside the three sign-off corners, the
-skewed sf and fs corners among them (run X2). Every row holds at every
-crossing except the stretch row on the test-mode shift, which reads 0.93 to
-1.87 mV as at the sign-off corners. The slowest start-up is 57.9 us at ss,
-3.0 V and -40 C with high passives, and the slowest dead start 33.6 us. The
-lowest Early voltage of the R1-side NMOS is 65.3 V at sf, 3.0 V and -40 C,
-the lowest phase margin 69.3 degrees at fs, 3.6 V and 125 C, and the
-lowest PSRR 47.2 dB at sf.
+skewed sf and fs corners among them (run X3, five leaves extracted). Every
+row holds at every crossing except the stretch row on the test-mode shift,
+which reads 0.93 to 1.87 mV as at the sign-off corners. The slowest
+start-up is 60.9 us at ss, 3.0 V and -40 C with high passives, and the
+slowest dead start 39.0 us at the same crossing. The lowest Early voltage
+of the R1-side NMOS is 65.3 V at sf, 3.0 V and -40 C, the lowest phase
+margin 68.5 degrees at fs, 3.6 V and 125 C, and the lowest PSRR 45.9 dB at
+sf.
 ``doc/crossings.rst`` gives every figure.
 
 4 Operation
@@ -194,27 +229,30 @@ reads the current that the core's NMOS pair carries. Once the core runs,
 the start-up draws 47 nA at tt.
 
 The start-up time and the highest VREF on the way are listed in the table
-below (run S2). The dead start begins with the supplies up, vpg and vpc at
+below (run S3). The dead start begins with the supplies up, vpg and vpc at
 vdda and vng at 0 V.
 
 ========  ===============  ===============  ===============  ===============
 Corner    Ramp start-up    Ramp peak        Dead start       Dead-start peak
 ========  ===============  ===============  ===============  ===============
-tt        30.3 us          1213.7 mV        29.0 us          1348.1 mV
-ss_cold   57.9 us          1207.2 mV        32.6 us          1247.4 mV
-ff_hot    39.0 us          1206.0 mV        18.3 us          1277.9 mV
+tt        36.1 us          1209.0 mV        34.8 us          1489.8 mV
+ss_cold   60.9 us          1207.2 mV        39.0 us          1374.5 mV
+ff_hot    36.0 us          1206.0 mV        27.9 us          1372.5 mV
 ========  ===============  ===============  ===============  ===============
 
 At 3.6 V and -40 C the injectors run about twice as strong as at 3.0 V, and
-VREF overshoots before it settles, to 1381 mV on a ramp and 1511 mV from a
-dead start at ff with low passives (run X2). At 3.0 V the peak is the final
-value. Loads on vref must stand 1.51 V during start-up.
+VREF overshoots before it settles, to 1309 mV on a ramp and 1682 mV from a
+dead start at ff with low passives (run X3). With only the core extracted
+the dead start's peak was 1511 mV (run X2), so drawing the start-up,
+cascode bias, buffer and sinks raised it by 171 mV there. At 3.0 V the
+ramp's peak is the final value. Loads on vref must stand 1.69 V during
+start-up.
 
 4.2 Bias outputs
 ----------------
 
-Each sink is four units of the reference diode in the cascode bias block,
-with an NMOS cascode biased from vnc. The current is PTAT, 0.57 times the
+Each sink is four units of the sinks' reference diode, which carries a
+copy of I0 from the cascode bias, with an NMOS cascode biased from vnc. The current is PTAT, 0.57 times the
 27 C value at ss_cold and 1.96 times at ff_hot.
 
 4.3 Test mode
@@ -233,7 +271,7 @@ In current mode the replica is steered to the pin, and the reading is I0
 itself. No replica is switched on or off, so no device on vpg or vpc forms
 or loses its channel on a mode change. The VREF_RAW gate is driven by
 current-starved inverters, which open it slowly and close it in 6 to 14 us
-(run S2), so its channel charge leaves into the pin and not onto the
+(run S3), so its channel charge leaves into the pin and not onto the
 1.2 Mohm VREF_RAW node.
 
 The modes and the tester's duties are listed in the table below. The top
@@ -264,12 +302,12 @@ frame. After the frame that leaves mode 2, the tester leaves the pin alone
 and sends no mode other than 0 for 50 us, because the closing gate still
 conducts. With these rules VREF stays within 0.43 % of its settled value
 from each decoding edge, and from the reset, to the next reading, on
-entering and leaving every mode at every corner (run S2).
+entering and leaving every mode at every corner (run S3).
 
 Leakage on the test pin, from the tester or the board, moves each reading.
 The leakage of either sign that takes each readback from its value without
 leakage to the specification's row is listed in the table below (leakage
-bench, run S2). VREF_RAW, at 1.2 to 1.6 Mohm, sets the tightest budget.
+bench, run S3). VREF_RAW, at 1.2 to 1.6 Mohm, sets the tightest budget.
 
 ========  =====================  =====================  =====================
 Corner    VREF_RAW, 3 mV         VBE, 3 mV              I0, 3 %
@@ -289,10 +327,11 @@ Each level shifter is pulled weakly to its off side from a local bias in the
 vdda domain, so the test pin stays open when vddl is absent, late or lost.
 The local bias runs at 8 nA and is within 1 % of its final value 0.24 ms
 after the start of a 10 us supply ramp at ss_cold (run B1), so a test mode
-is entered no earlier than 0.5 ms after power-up. In run S2 the largest gate drive was 0.23 V with vddl 1 ms late,
-and 0.29 V over the crossings (run X2), against the 0.5 V project limit.
+is entered no earlier than 0.5 ms after power-up. In run S3 the largest
+gate drive was 0.22 V with vddl 1 ms late,
+and 0.29 V over the crossings (run X3), against the 0.5 V project limit.
 VREF moved by less than 0.001 mV while vddl was lost for 1 ms, recovered
-within 52.1 us of a brown-out to 1.0 V, and settled 7.9 ms into a 10 ms
+within 51.4 us of a brown-out to 1.0 V, and settled 7.9 ms into a 10 ms
 supply ramp. With vddl lost in mode 2 the VREF_RAW gate opens within
 20 us. With vddl lost in mode 1 or 3, the weak pulls open the VBE or current
 gate within 0.3 ms at ss_cold.
@@ -371,7 +410,7 @@ without a clock.
 ------------------
 
 The stock OpenROAD flow takes the controller to a routed layout on
-sky130hd (run S2, flow bench). It has 133 cells, 50 of them tap cells and 33
+sky130hd (run S3, flow bench). It has 133 cells, 50 of them tap cells and 33
 flip-flops among the rest, in 1,277.5 um2 of cells on a 67.8 by 67.8 um die.
 The four trim flip-flops are removed by synthesis, as nothing reads them
 yet. With a 5 % derate and each Liberty loaded alone, the worst slacks are
@@ -495,14 +534,17 @@ PSRR error at 100 kHz       -0.003      -0.006      -0.020      dB
 Sink error over the sweep   0.022 %     0.024 %     0.021 %     1 %
 ==========================  ==========  ==========  ==========  ===========
 
-The model has no start-up overshoot, so it does not show the peaks of
-section 4.1.
+The parameters, the defaults and this agreement come from the circuit with
+only the core extracted. Run S3 repeats the model bench with five leaves
+extracted, and its VREF error reads 0.361, 0.403 and 0.323 mV and its sink
+error 0.022, 0.024 and 0.021 % at tt, ss_cold and ff_hot. The model has no
+start-up overshoot, so it does not show the peaks of section 4.1.
 
 7 Typical curves
 ================
 
 The curves below were drawn by ``doc/make_plots.py`` from the run folders of
-run S2, on the extracted core.
+run S3, with five leaves extracted.
 
 .. image:: vref_temperature.png
 
@@ -526,8 +568,47 @@ surround the pnp array and the NMOS pair. The picture is drawn by
 
 The core takes 192.4 by 71.1 um (13,686 um2). It has no DRC error in
 KLayout or Magic and matches its schematic in LVS. Its unbuffered reference,
-with the start-up and cascode bias on the schematic, reads 1209.0 mV at tt,
-1207.2 mV at ss_cold and 1206.0 mV at ff_hot (run S2, core bench).
+with the other leaves on the schematic, reads 1209.0 mV at tt, 1207.2 mV
+at ss_cold and 1206.0 mV at ff_hot (run S3, core bench).
+
+The start-up, cascode bias, buffer and sinks are drawn below, from left to
+right at one scale, by the same script from the GDS files of ``make
+layout``. Each is drawn from the kit's device generators by its own Magic
+script, with its wells tied inside, one substrate tie on vss and every port
+labelled on metal3 or metal2 at its left edge. The sinks' 16 units and their
+reference unit lie in one row of 17 in the order 0 1 2 3 0 1 2 3 R 3 2 1 0
+3 2 1 0, so every sink shares the reference unit's centroid, with a dummy
+at each end and the cascodes in a second row in the same order. The
+buffer's input pair is one row of ten fingers, D A A B B B B A A D, in
+common centroid with dummies, its mirror load a matched A B B A group, and
+its Miller capacitor has its metal3 bottom plate on out. Rz is four of the
+core's 15 um resistor units in series (189 kohm) between two dummies. The
+start-up folds its PMOS stacks into three columns of eight rows, the
+16-device pull-up up one column and down the next, with the injectors
+beside the kick diode. The cascode bias stacks its vng source, a copy of
+the core's mirror unit, over the vpc diodes.
+
+.. image:: leaves_layout.png
+
+Each leaf has no DRC error in KLayout or Magic, matches its schematic in
+LVS, and meets its own row in its configuration, where it is extracted and
+the other leaves are on the schematic. Their sizes, areas and rows are
+listed in the table below (run S3).
+
+==============  ================  ========  =======  ===========================  ========  ========  ========
+Leaf            Size              Area      Budget   Row                          tt        ss_cold   ff_hot
+==============  ================  ========  =======  ===========================  ========  ========  ========
+pufref_startup  69.3 x 33.1 um    2,295     4,000    start-up, at most 100 us     33.4      44.7      29.8
+pufref_cbias    25.3 x 55.7 um    1,408     3,000    start-up, at most 100 us     30.1      53.7      38.0
+pufref_buffer   95.4 x 61.0 um    5,816     7,000    phase margin, at least 55    74.2      79.9      68.8
+pufref_sinks    84.4 x 25.7 um    2,170     4,000    compliance, at most 2 %      0.49      0.81      0.38
+==============  ================  ========  =======  ===========================  ========  ========  ========
+
+Areas are in um2, start-up times in us, phase margins in degrees and the
+sinks' largest change over 0.5 to 2.5 V in %. The cascode bias's
+configuration also holds its dead start to 80 us, which reads 28.8, 35.1
+and 18.9 us. The test multiplexer is not drawn yet, so the five drawn
+leaves take 25,374 um2 without the top assembly.
 
 9 Verification status
 =====================
@@ -537,24 +618,39 @@ The runs named in this datasheet are listed in the table below.
 ====  ========================================================================  ==============
 Run   Command                                                                   Netlist
 ====  ========================================================================  ==============
+S3    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted
+      HOME, at commit db3b0bc, 226 s wall on 8 cores
+T1    ``make tc-spread`` at commit 3b79b18                                      extracted
+L1    ``signoff sim signoff/pufref.toml load --corner tt,ss_cold,ff_hot`` at    extracted
+      commit 8fed93d
+N3    ``signoff sim signoff/pufref.toml noise --corner tt,ss_cold,ff_hot`` at   extracted
+      commit 3b79b18
+N3R   the noise bench with ngspice's per-device noise summaries, a scratch      extracted
+      copy at commit 3b79b18, tt
+P2    ``signoff sim signoff/pufref.toml pm --corner tt,ss_cold,ff_hot --at      extracted
+      cload=1p,5p,10p,15p,21p,22p,27p,33p,47p`` at commit d9f50ce
+X3    the command of ``make crossings`` with -j 8, in the clean clone of S3     extracted
+      after its builds, at commit db3b0bc
+K1    the core deck with the sinks removed, a scratch copy made with the        extracted core
+      netlists of commit ff0e9ef, at tt, ss_cold and ff_hot
 S2    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
       HOME, at commit 8bc0671
 D1    ``make model-defaults`` at commit 448e407, the same circuits as S2        extracted core
-N2    ``signoff sim signoff/pufref.toml noise --corner C`` at commit 8bc0671    extracted core
 M2    ``make mismatch-300`` at commit 8bc0671                                   extracted core
 X2    ``make crossings`` at commit 8bc0671                                      extracted core
-P1    ``signoff sim signoff/pufref.toml pm --corner C --at cload=...`` at       extracted core
-      commit 8bc0671
 B1    the idd bench extended to 1 ms with the local bias saved, a scratch       extracted core
       copy at commit 8bc0671, ss_cold
 ====  ========================================================================  ==============
 
-Run S2 ended in SIGNOFF PASS for the drawn core and for the whole circuit.
-Every binding row of the specification is met on the extracted core at
-each of its corners, and so are the model's agreement, the controller's
-logic bench, reset test, flow and slack, and the project rows on power
-sequencing, start-up margin, the supply sweep, the mode changes and the
-test pin's leakage. The planted faults in the start-up, the layout, the
-sinks (a figure of the model) and the controller are each caught. The
-stretch row on the test-mode shift is unmet and listed in
-``signoff/pending``.
+Run S3 ended in SIGNOFF PASS for each of the five drawn leaves and for the
+whole circuit with those leaves extracted. Every binding row of the
+specification is met at each of its corners, and so are the model's
+agreement, the controller's logic bench, reset test, flow and slack, each
+leaf's own row, and the project rows on power sequencing, start-up margin,
+the dead start of the drawn cascode bias, the supply sweep, the mode changes
+and the test pin's leakage. The planted faults in the start-up (drawing and
+schematic alike), the core's layout, the sinks' layout (caught by LVS), the
+sinks' units (a figure of the model) and the controller are each caught.
+The stretch row on the test-mode shift is unmet and listed in
+``signoff/pending``. The load and noise benches hold no row, so S3 does not
+run them, and runs L1 and N3 give their figures.

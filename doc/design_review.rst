@@ -420,10 +420,136 @@ the mux open with vddl absent on a supply ramp, break-before-make on every
 change, the VREF_RAW gate's closing time of 3.0 to 8.1 us, leakage onto
 VREF_RAW at 125 C, and the local bias start-up.
 
-7 Findings left open
+7 Review of the model, logic and flow
+=====================================
+
+The documents, the lock and the datasheet's figures were read again once the
+model, the controller and its flow had landed. The findings are listed in
+the table below. Run S3 is the clean-clone CI run of datasheet section 9,
+T1 the TC spread and L1 the load bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C10
+     - ``doc/failures.rst`` held two merge markers, lone lines of seven
+       "=" before sections 7 and 10. Each turned its heading into an
+       overline that docutils drops, so both sections left the outline,
+       and section 6's subsections were numbered 10.1 to 10.5
+     - moderate
+     - Markers removed and every subsection numbered after its own
+       section. Every section number that the documents cite was checked
+       against the outline
+     - the outline of each document in ``doc/`` as docutils reads it
+   * - C11
+     - The stretch row on the test-mode shift had three recorded attempts
+       and an analysis, but the lock did not say so
+     - minor
+     - The locked row carries out_of_reach with the three attempts, and the
+       project copies the lock
+     - test_shift row of the lock; ``signoff/pending``
+   * - C12
+     - The TC plot's title was cut at the right edge
+     - minor
+     - Shorter titles at a smaller size on every plot
+     - ``doc/vref_temperature.png`` from S3
+   * - C13
+     - The datasheet gave only the nominal box TC (11.2 ppm/C at tt).
+       Over 30 fixed mismatch seeds the same bench read a median of
+       14.0 ppm/C and a largest of 30.1 ppm/C
+     - moderate
+     - ``make tc-spread`` runs the tc bench on the 30 seeds outside CI, and
+       the datasheet gives the median and the largest beside the nominal
+       figure
+     - T1: median 15.4 ppm/C, largest 23.8 ppm/C, no seed voided
+       (datasheet section 3.1)
+   * - C14
+     - The datasheet gave no DC load limit for vref. The output stage
+       sources only what its PTAT source units carry, and at ss_cold VREF
+       fell away at 0.75 uA drawn
+     - moderate
+     - The load bench holds each load step in one transient from the
+       settled state and gives the largest current within 1 mV at each
+       corner. The output stage is not changed, so no current is spent on
+       it
+     - L1: 0.65 uA sourced and 135 uA sunk at ss_cold (datasheet
+       section 3.3)
+
+8 Review of the drawn-leaves plan
+=================================
+
+The plan to draw the start-up, cascode bias, buffer and sinks was reviewed
+before the netlists changed. The findings are listed in the table below.
+Run K1 is the core deck without the sinks, in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - With the sinks' reference diode in pufref_sinks, the loop-gain and
+       core decks, which wired their own leaves, had no diode on vng. vng
+       charged to vdda, vpc fell and every low-voltage cascode left
+       saturation, while VREF_RAW moved by 1 to 3 mV and the supply current
+       stayed inside the core-on window
+     - serious
+     - No deck wires leaves by hand. circuit/pufref.sp has an inner level,
+       pufref_reference, with the buffer's inverting input as a port, used
+       by pufref and by the loop-gain deck, and the core deck instantiates
+       the sinks with their loads. The core-on check refuses a run whose
+       vpg - vpc or vng lies outside its window at the corner
+     - K1, refused at every corner (vpg - vpc 1.846 V and vng 3.300 V at
+       tt, with VREF_RAW at 1210.81 mV); every bench of S3 prints both
+       inside their windows
+   * - D2
+     - The cascode bias's row was the settled VREF, which an LVS-clean
+       leaf cannot move. What drawing changes is the capacitance on vpc,
+       vng and vnc, which only a transient sees
+     - moderate
+     - Row locked as the start-up with the drawn cascode bias extracted,
+       and the dead start added at 80 us as a project row of its
+       configuration
+     - cbias_startup and cbias_dead_start rows in S3
+   * - D3
+     - Removing each drawn leaf's wire-load estimates also dropped those of
+       the nets between leaves, which no extraction covers until the top
+       is drawn
+     - moderate
+     - The estimates of vpg, vpc, vnc, vng, vref_raw, vbe, vref, inn and
+       the four sink outputs are in the inner level of circuit/pufref.sp
+     - every row of ``signoff/pufref.toml`` in S3, five leaves extracted
+   * - D4
+     - A sinks layout fault that moves a drain onto a neighbour of the same
+       sink changes nothing that LVS can see
+     - minor
+     - The fault puts the drain of sink 0's end unit on sink 2's net, where
+       no sink 2 unit stands beside it
+     - sinks_drain_on_other_sink, caught by LVS in S3
+   * - D5
+     - Rz at 65 um is no multiple of the core's 15 um resistor unit
+     - minor
+     - Rz drawn as four of the core's units in series, 189 kohm, 1.18 times
+       the nulling value. The schematic follows the drawn length
+     - LVS of the drawn buffer; buffer_pm and pm rows in S3
+
+9 Findings left open
 ====================
 
 Only C9 is open. The stretch row on the test-mode shift is printed unmet,
 with the three attempts of the failures note, section 9. Every other
-finding is covered by a row of run S2, or by the runs of ``make crossings``
-and ``make mismatch-300``, which CI does not make.
+finding is covered by a row of run S2 or S3, by the scratch run K1, or by
+the runs of ``make crossings``, ``make mismatch-300``, ``make tc-spread``
+and the load bench, which CI does not make. Sections 1 to 6 name S2, the
+CI run with only the core drawn, and sections 7 and 8 name S3, with five
+leaves drawn.

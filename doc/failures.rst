@@ -2,10 +2,11 @@
 Pufref design failures
 =========================
 
-Each failure met while the circuit was brought up and its core drawn is
+Each failure met while the circuit was brought up and its leaves drawn is
 listed below with its cause and its fix. Figures up to section 4.1 are from
-``signoff sim`` runs of the bench named, on the schematic. Later figures are
-from the same kind of run with the core extracted, or from the run named,
+``signoff sim`` runs of the bench named, on the schematic. Later figures up
+to section 10 are from the same kind of run with the core extracted, and
+those of section 11 with five leaves extracted, or from the run named,
 which ``doc/design_review.rst`` or the datasheet's section 9 defines.
 
 1 Start-up

@@ -4,7 +4,8 @@
 # ============================================================================
 """Draw doc/vref_temperature.png, doc/startup.png and doc/psrr.png from the
 run folders that `signoff run signoff/pufref.toml` leaves in
-build/signoff/pufref/spec. Run from the project root after such a run."""
+build/signoff/pufref/spec, or in the spec folder given as the argument.
+Run from the project root after such a run."""
 
 import pathlib
 import sys
@@ -15,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff" / "pufref" / "spec"
+RUNS = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "pufref" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TITLE_SIZE = 10
 
