@@ -486,59 +486,56 @@ from the 50 % and 1 % times of the 10 us ramp.
 6.3 Parameters and agreement
 ----------------------------
 
-The parameters at each corner are listed in the table below (run S2, model
+The parameters at each corner are listed in the table below (run S3, model
 bench). The tt set is the model's default, written into
-``rtl/pufref_model_tt.svh`` by ``rtl/make_model_defaults.py`` from run D1.
-The sinks are equal at each corner, so one is shown.
+``rtl/pufref_model_tt.svh`` by ``rtl/make_model_defaults.py`` from run MD1.
+The sinks agree to the digits shown at each corner, so sink 0 is shown.
 
 ================  =============  =============  =============  ======
 Parameter         tt             ss_cold        ff_hot         Unit
 ================  =============  =============  =============  ======
 VFIT              3.3            3.0            3.6            V
-VREF_A            1.150769       1.155835       1.146100       V
-VREF_B            1.940894e-4    1.775215e-4    2.085949e-4    V/K
-VREF_C            -1.890182e-4   -1.698471e-4   -2.060636e-4   V/K
-SUPPLY_GAIN       2.4267e-3      2.6650e-3      2.3350e-3      V/V
-SUPPLY_ZERO_HZ    1211           784            3012           Hz
-SUPPLY_POLE_HZ    18359          11322          43485          Hz
-START_SUPPLY      2.281          2.372          2.233          V
-START_DELAY_US    15.44          22.54          9.93           us
-START_TAU_US      1.72           5.96           4.97           us
-VBE_A             1.131242       1.135175       1.127435       V
-VBE_B             -1.625361e-3   -1.636988e-3   -1.614448e-3   V/K
-VBE_C             -2.592773e-4   -2.433498e-4   -2.745936e-4   V/K
-VREF_RAW_A        1.150844       1.155863       1.146194       V
-VREF_RAW_B        1.937641e-4    1.772658e-4    2.082940e-4    V/K
-VREF_RAW_C        -1.890725e-4   -1.699978e-4   -2.060947e-4   V/K
+VREF_A            1.150421       1.155475       1.145852       V
+VREF_B            1.952509e-04   1.787223e-04   2.094288e-04   V/K
+VREF_C            -1.903055e-04  -1.712132e-04  -2.070122e-04  V/K
+SUPPLY_GAIN       2.4267e-03     2.6650e-03     2.3350e-03     V/V
+SUPPLY_ZERO_HZ    877            620            1538           Hz
+SUPPLY_POLE_HZ    17370          11523          28118          Hz
+START_SUPPLY      2.283          2.374          2.235          V
+START_DELAY_US    15.69          22.95          11.60          us
+START_TAU_US      2.93           6.52           3.96           us
+VBE_A             1.131243       1.135173       1.127435       V
+VBE_B             -1.625364e-03  -1.636982e-03  -1.614448e-03  V/K
+VBE_C             -2.592735e-04  -2.433554e-04  -2.745936e-04  V/K
+VREF_RAW_A        1.150835       1.155854       1.146204       V
+VREF_RAW_B        1.937944e-04   1.772962e-04   2.082606e-04   V/K
+VREF_RAW_C        -1.890901e-04  -1.700154e-04  -2.060568e-04  V/K
 IREF_27C          251.63         218.67         296.15         nA
-IREF_TC1          -2.4633e-3     -2.6117e-3     -2.3159e-3     1/K
-IREF_TC2          2.4909e-6      2.4814e-6      2.5010e-6      1/K2
+IREF_TC1          -2.4634e-03    -2.6117e-03    -2.3159e-03    1/K
+IREF_TC2          2.4921e-06     2.4815e-06     2.5011e-06     1/K2
 IBIAS_27C         1.006891       0.875002       1.184996       uA
-IBIAS_TC1         -2.4626e-3     -2.6112e-3     -2.3154e-3     1/K
-IBIAS_TC2         2.4789e-6      2.4720e-6      2.4908e-6      1/K2
+IBIAS_TC1         -2.4626e-03    -2.6112e-03    -2.3155e-03    1/K
+IBIAS_TC2         2.4789e-06     2.4719e-06     2.4908e-06     1/K2
 ================  =============  =============  =============  ======
 
-The model's agreement with the extracted core is listed in the table below
-(run S2). The VREF error is the largest of the 34 points from -40 to
+The model's agreement with the extracted circuit is listed in the table
+below (run S3). The VREF error is the largest of the 34 points from -40 to
 125 C, and the other figures are at the corner's own temperature.
 
 ==========================  ==========  ==========  ==========  ===========
 Figure                      tt          ss_cold     ff_hot      Limit
 ==========================  ==========  ==========  ==========  ===========
-VREF error, 34 points       0.378 mV    0.423 mV    0.336 mV    2 mV
-TC, model                   11.35       9.75        13.77       ppm/C
-TC error                    0.11        0.24        0.02        ppm/C
-Start-up error              0.009       0.011       0.007       us
-PSRR error at 1 kHz         -0.001      -0.004      -0.003      dB
-PSRR error at 100 kHz       -0.003      -0.006      -0.020      dB
+VREF error, 34 points       0.361 mV    0.403 mV    0.323 mV    2 mV
+TC, model                   11.50       9.73        13.89       ppm/C
+TC error                    0.10        0.23        0.01        ppm/C
+Start-up error              -0.001      0.021       0.010       us
+PSRR error at 1 kHz         -0.003      -0.007      -0.004      dB
+PSRR error at 100 kHz       -0.005      -0.006      -0.011      dB
 Sink error over the sweep   0.022 %     0.024 %     0.021 %     1 %
 ==========================  ==========  ==========  ==========  ===========
 
-The parameters, the defaults and this agreement come from the circuit with
-only the core extracted. Run S3 repeats the model bench with five leaves
-extracted, and its VREF error reads 0.361, 0.403 and 0.323 mV and its sink
-error 0.022, 0.024 and 0.021 % at tt, ss_cold and ff_hot. The model has no
-start-up overshoot, so it does not show the peaks of section 4.1.
+The model has no start-up overshoot, so it does not show the peaks of
+section 4.1.
 
 7 Typical curves
 ================
@@ -635,7 +632,7 @@ K1    the core deck with the sinks removed, a scratch copy made with the        
       netlists of commit ff0e9ef, at tt, ss_cold and ff_hot
 S2    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
       HOME, at commit 8bc0671
-D1    ``make model-defaults`` at commit 448e407, the same circuits as S2        extracted core
+MD1   ``make model-defaults`` at commit 6bb53ad, the same circuits as S3        extracted
 M2    ``make mismatch-300`` at commit 8bc0671                                   extracted core
 X2    ``make crossings`` at commit 8bc0671                                      extracted core
 B1    the idd bench extended to 1 ms with the local bias saved, a scratch       extracted core
