@@ -181,23 +181,22 @@ in a scratch copy (run N3R).
 ---------------------------
 
 ``make mismatch-300`` runs the mismatch bench at tt with 300 fixed seeds,
-ten times the 30 that CI runs, each a ramp transient from zero (run M2,
-extracted core).
-The results are listed in the table below.
+ten times the 30 that CI runs, each a ramp transient from zero. The results
+with five leaves extracted (run M3) and with only the core extracted (run
+M2) are listed in the table below.
 
-=======================  ====================
-Quantity                 Value
-=======================  ====================
-Samples                  300
-Voided or failed         0
-Mean VREF                1209.40 mV
-Sigma of VREF            6.49 mV
-Lowest and highest VREF  1193.30, 1228.46 mV
-=======================  ====================
+=======================  ====================  ====================
+Quantity                 M3, extracted         M2, extracted core
+=======================  ====================  ====================
+Samples                  300                   300
+Voided or failed         0                     0
+Mean VREF                1209.47 mV            1209.40 mV
+Sigma of VREF            6.58 mV               6.49 mV
+Lowest and highest VREF  1187.12, 1227.15 mV   1193.30, 1228.46 mV
+=======================  ====================  ====================
 
-The sigma meets the specification's 12 mV. The 30 seeds of run S2 read
-7.08 mV with the core extracted, and those of run S3 read 8.87 mV with five
-leaves extracted.
+The sigma meets the specification's 12 mV. The 30 seeds that CI runs read
+8.87 mV in run S3 and 7.08 mV in run S2.
 
 3.6 Crossings
 -------------
@@ -633,6 +632,8 @@ K1    the core deck with the sinks removed, a scratch copy made with the        
 S2    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
       HOME, at commit 8bc0671
 MD1   ``make model-defaults`` at commit 6bb53ad, the same circuits as S3        extracted
+M3    the command of ``make mismatch-300`` with -j 8, and its sample list,      extracted
+      in a clean clone at commit 6bb53ad after its ``make test``
 M2    ``make mismatch-300`` at commit 8bc0671                                   extracted core
 X2    ``make crossings`` at commit 8bc0671                                      extracted core
 B1    the idd bench extended to 1 ms with the local bias saved, a scratch       extracted core
