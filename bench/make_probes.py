@@ -21,7 +21,7 @@ import argparse
 import pathlib
 import sys
 
-from make_restore import statements
+from make_restore import statements, subcircuit_sources
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = "pufref_core"
@@ -70,14 +70,7 @@ def main():
                         help="extracted netlist of a drawn leaf, in place of its schematic")
     args = parser.parse_args()
 
-    # the netlist that defines each leaf
-    sources = {}
-    for path in args.extracted:
-        if not path.is_file():
-            sys.exit(f"make_probes: netlist {path} not found")
-        for current, words, _ in statements(path):
-            if words[0].lower() == ".subckt":
-                sources[current] = path
+    sources = subcircuit_sources(args.extracted, "make_probes")
     netlist = sources.get(CORE, ROOT / "circuit" / f"{CORE}.sp")
     devices = branch_devices(netlist)
     if not devices:

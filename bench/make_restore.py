@@ -95,9 +95,16 @@ def load_views(extracted, tool):
     return subcircuits
 
 
-def extracted_names(extracted):
-    """Names of the subcircuits that the extracted netlists define."""
-    return set(read_subcircuits(extracted))
+def subcircuit_sources(paths, tool):
+    """Map each subcircuit that the netlists define to its netlist."""
+    sources = {}
+    for path in paths:
+        if not path.is_file():
+            sys.exit(f"{tool}: extracted netlist {path} not found")
+        for current, words, _ in statements(path):
+            if words[0].lower() == ".subckt":
+                sources[current] = path
+    return sources
 
 
 def view_switch(master):
@@ -153,7 +160,7 @@ def main():
 
     subcircuits = load_views(args.extracted, "make_restore")
     schematics = load_views([], "make_restore")
-    drawn = extracted_names(args.extracted)
+    drawn = set(subcircuit_sources(args.extracted, "make_restore"))
     lists = dict(LISTS)
     if "pufref_core" in drawn:
         lists.update(LISTS_EXTRACTED)
