@@ -31,9 +31,12 @@ def sample_number(folder):
 
 
 def read_sample(log, figure):
-    """Return (value or None, reason) from one sample's run.log."""
+    """Return (value or None, reason, sound) from one sample's log.
+
+    sound is False when the log is missing or holds an error or a figure
+    line that does not parse."""
     if not log.is_file():
-        return None, "no run.log"
+        return None, f"no {log.name}", False
     pattern = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$")
     value = None
     errors = []
@@ -55,10 +58,10 @@ def read_sample(log, figure):
         elif REASONS.search(text):
             reasons.append(text)
     if errors:
-        return None, " | ".join(errors[:2])
+        return None, " | ".join(errors[:2]), False
     if value is None:
-        return None, " | ".join(reasons[:2]) or f"no line '{figure} = number'"
-    return value, ""
+        return None, " | ".join(reasons[:2]) or f"no line '{figure} = number'", True
+    return value, "", True
 
 
 def read_post(log):
@@ -85,11 +88,11 @@ def main(arguments):
     values = []
     voided = []
     for number, path in samples:
-        value, reason = read_sample(path / "run.log", figure)
+        value, reason, sound = read_sample(path / "run.log", figure)
         post = read_post(path / "post.log")
-        # a figure that the post prints, unless the run itself had errors
-        if value is None and not ERRORS.search(reason) and not post:
-            posted, _ = read_sample(path / "post.log", figure)
+        # a figure that the post prints, when the run's own log is sound
+        if value is None and sound and not post:
+            posted, _, _ = read_sample(path / "post.log", figure)
             if posted is not None:
                 value, reason = posted, ""
         if value is not None and post:

@@ -62,3 +62,19 @@ def test_post_with_a_message_is_voided(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "sample 1 voided:" in out
     assert "core check failed at some temperature" in out
+
+
+def test_post_figure_without_a_run_log_is_voided(tmp_path, capsys):
+    path = tmp_path / "tt_sample_1"
+    path.mkdir()
+    (path / "post.log").write_text("tc_ppm = 12.0\n")
+    assert samples.main([str(tmp_path), "tc_ppm"]) == 1
+    out = capsys.readouterr().out
+    assert "sample 1 voided: no run.log" in out
+
+
+def test_post_figure_after_an_unparsed_figure_is_voided(tmp_path, capsys):
+    make_sample(tmp_path, 1, [CORE_LINE, "tc_ppm = garbled"], ["tc_ppm = 12.0"])
+    assert samples.main([str(tmp_path), "tc_ppm"]) == 1
+    out = capsys.readouterr().out
+    assert "sample 1 voided: cannot parse 'tc_ppm = garbled'" in out
