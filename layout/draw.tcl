@@ -65,6 +65,14 @@ proc via2 {x y} {
     paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# metal3 to metal4, pads 0.5 and 0.4 square. The cut is 0.32 square, Magic's
+# contact size, as a smaller one writes no cut to the GDS.
+proc via3 {x y} {
+    paint_rect m3   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_rect m4   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # horizontal and vertical wires of half width h
 proc hwire {layer x1 x2 y {h 0.16}} {
     paint_rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]

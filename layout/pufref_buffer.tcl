@@ -7,13 +7,6 @@
 
 source layout/draw.tcl
 
-# metal3 to metal4, pads 0.5 and 0.4 square
-proc via3 {x y} {
-    paint_rect m3   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    paint_rect m4   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # metal1 up to metal3
 proc via12 {x y} {
     via1 $x $y
