@@ -75,7 +75,10 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES     ?= pufref_core pufref_startup pufref_cbias pufref_buffer pufref_sinks
 LEAF_GDS   := $(LEAVES:%=$(ROOT)/build/layout/%.gds)
-LEAF_NETS  := $(LEAVES:%=build/extracted/%.spice)
+# Each sign-off configuration is a view: the set of cells that it simulates
+# from their layout. Its generated lists (resistor TC restore, body noise,
+# probes) are made from its own extraction into build/lists/VIEW/.
+VIEWS      ?= pufref $(LEAVES)
 
 .PHONY: layout lists
 
@@ -84,13 +87,9 @@ layout: $(LEAF_GDS)
 $(ROOT)/build/layout/%.gds: $(ROOT)/layout/%.tcl $(ROOT)/layout/draw.tcl
 	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
 
-# Every bench simulates the extracted leaves, whose device names follow the
-# drawing, so the restore, noise and probe lists are remade from them.
 lists: layout
-	cd $(ROOT) && for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml || exit 1; done
-	cd $(ROOT) && python3 bench/make_restore.py $(LEAF_NETS:%=--extracted %)
-	cd $(ROOT) && python3 bench/make_body_noise.py $(LEAF_NETS:%=--extracted %)
-	cd $(ROOT) && python3 bench/make_probes.py $(LEAF_NETS:%=--extracted %)
+	cd $(ROOT) && for view in $(VIEWS); do signoff extract signoff/$$view.toml || exit 1; done
+	cd $(ROOT) && python3 bench/make_lists.py $(VIEWS:%=signoff/%.toml)
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical

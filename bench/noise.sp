@@ -9,7 +9,7 @@
 * Body noise
 * ----------------------------------------------------------------------------
 * The kit's res_xhigh_po body is a B source with no noise of its own.
-.include bench/body_noise.inc
+.include build/lists/pufref/body_noise.inc
 .csparam body_rs     = {sw_sky130_fd_pr__res_xhigh_po_rs}
 .csparam body_polycd = {sw_polycd}
 
@@ -48,7 +48,7 @@ end
 * ----------------------------------------------------------------------------
 * Output noise
 * ----------------------------------------------------------------------------
-.include bench/body_noise_set.inc
+.include build/lists/pufref/body_noise_set.inc
 
 * spot and band noise; each run makes a spectrum and an integral plot, and
 * its results are kept as variables before the next run replaces them

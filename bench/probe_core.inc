@@ -1,2 +1,9 @@
-* probe_core.inc  written by bench/make_probes.py from pufref_core.spice, do not edit
-let icore_all = abs(@m.xdut.xreference.xcore.x13.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xreference.xcore.x30.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xreference.xcore.x91.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xreference.xcore.x101.msky130_fd_pr__nfet_g5v0d10v5[id])
+* ============================================================================
+* probe_core.inc  Core branch current from the R1-side NMOS
+* ============================================================================
+* An extracted device may have drain and source exchanged, so each current
+* is taken by its magnitude.
+let icore_all = 0
+foreach device $probe_branch
+  let icore_all = icore_all + abs(@{$device}[id])
+end

@@ -1,44 +1,7 @@
-* probe_save.inc  written by bench/make_probes.py from pufref_core.spice, do not edit
-save @m.xdut.xreference.xcore.x13.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x30.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x91.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x101.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x0.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x11.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x16.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x24.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x39.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x52.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x54.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x60.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x62.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x63.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x72.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x103.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcore.x113.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xstartup.x14.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xstartup.x22.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcbias.x0.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcbias.x3.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xcbias.x8.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.x1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.x24.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.x30.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.x33.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.x37.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xreference.xbuffer.x40.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xbias_pd1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xbias_p1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xvbe_latn.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xvbe_lat.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xvbe_pullp.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xref_latn.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xref_lat.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xref_pullp.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xref_upa.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xrefb_upa.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xcur_latn.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xcur_lat.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xcur_pullp.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xtestmux.xrep_unita.msky130_fd_pr__pfet_g5v0d10v5[id]
+* ============================================================================
+* probe_save.inc  Drain currents of the branch and supply probes
+* ============================================================================
+.include bench/lists_check.inc
+foreach device $probe_branch $probe_core $probe_startup $probe_cbias $probe_buffer $probe_testmux
+  save @{$device}[id]
+end
