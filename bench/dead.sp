@@ -50,6 +50,7 @@ end
 
 let t_last = vecmax(time * (abs(v(vref) - vref_final) gt (0.01 * vref_final)))
 if $?core_good
+  wrdata dead.csv v(vref) v(vdda)
   let dead_start_us = t_last * 1e6
   let vref_peak_mv  = vref_peak * 1000
   let overshoot_mv  = (vref_peak - vref_final) * 1000

@@ -39,16 +39,28 @@ def vref_temperature():
     figure.savefig(ROOT / "doc" / "vref_temperature.png", dpi=100)
 
 
-def startup():
-    figure, axis = plt.subplots(figsize=(5, 3.2))
+def start_panel(axis, bench, title):
+    """VREF of each corner against time, its peak marked and labelled."""
     for corner in CORNERS:
-        data = columns(RUNS / "startup" / corner / "startup.csv")
-        axis.plot(data[0] * 1e6, data[1], label=corner)
+        data = columns(RUNS / bench / corner / f"{bench}.csv")
+        time_us, vref = data[0] * 1e6, data[1]
+        peak = int(np.argmax(vref))
+        line, = axis.plot(time_us, vref, label=corner)
+        axis.plot(time_us[peak], vref[peak], marker="v", color=line.get_color())
+        axis.annotate(f"{vref[peak] * 1e3:.0f} mV", (time_us[peak], vref[peak]),
+                      textcoords="offset points", xytext=(4, 4), fontsize=7,
+                      color=line.get_color())
     axis.set_xlabel("Time (us)")
-    axis.set_ylabel("VREF (V)")
-    axis.set_title("Start-up from a 10 us ramp, leaves extracted", fontsize=TITLE_SIZE)
-    axis.legend()
+    axis.set_title(title, fontsize=TITLE_SIZE)
     axis.grid(True, alpha=0.3)
+
+
+def startup():
+    figure, (ramp, dead) = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    start_panel(ramp, "startup", "From a 10 us supply ramp")
+    start_panel(dead, "dead", "From the zero-current state")
+    ramp.set_ylabel("VREF (V)")
+    ramp.legend()
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "startup.png", dpi=100)
 
