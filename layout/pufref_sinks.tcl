@@ -34,9 +34,9 @@ set gate_half_w   [dict create unit 0.98 cascode 0.48]
 # ----------------------------------------------------------------------------
 # Net spine
 # ----------------------------------------------------------------------------
-# Every net that leaves a row has one vertical metal3 line at the left, which
-# the rows reach on metal2 tracks. The sinks' inner nets ib0 to ib3 join the
-# unit row to the cascode row there.
+# Every net that leaves a row has a metal3 point at the left, which the rows
+# reach on metal2 tracks, a vertical line where two rows meet it. The inner
+# nets ib0 to ib3 join the unit row to the cascode row there.
 
 set spine_nets {vss vnc vng ibias0 ibias1 ibias2 ibias3 ib0 ib1 ib2 ib3}
 set i 0
@@ -69,8 +69,8 @@ set order       {dummy 0 1 2 3 0 1 2 3 ref 3 2 1 0 3 2 1 0 dummy}
 set pitch       3.58
 set block_x     14.5
 set ring_x1     $block_x
-# The end dummies stand 1.6 um inside the ring. At 1.0 um the ring's and the
-# dummies' HVI disagreed in the GDS output.
+# The unit row's end dummies stand 1.6 um from the ring's centre line. At
+# 1.0 um the ring's and the dummies' HVI disagreed in the GDS output.
 set first_x     [expr {$ring_x1 + 1.6 + $unit_half_w}]
 set ring_x2     [expr {$first_x + ([llength $order] - 1) * $pitch + $unit_half_w + 1.6}]
 set unit_y      0.0
