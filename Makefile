@@ -73,7 +73,7 @@ flow:
 # ----------------------------------------------------------------------------
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES     ?= pufref_core pufref_startup pufref_cbias pufref_buffer pufref_sinks
+LEAVES     ?= pufref_core pufref_startup pufref_cbias pufref_buffer pufref_sinks pufref_testmux
 LEAF_GDS   := $(LEAVES:%=$(ROOT)/build/layout/%.gds)
 # Each sign-off configuration is a view: the set of cells that it simulates
 # from their layout. Its generated lists (resistor TC restore, body noise,
@@ -132,6 +132,7 @@ test: cosim lists
 	signoff run signoff/pufref_cbias.toml
 	signoff run signoff/pufref_buffer.toml
 	signoff run signoff/pufref_sinks.toml
+	signoff run signoff/pufref_testmux.toml
 	signoff run signoff/pufref.toml
 
 # ----------------------------------------------------------------------------

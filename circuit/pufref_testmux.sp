@@ -191,42 +191,4 @@ xref_tgp    test       en_vref_n  vref_raw   vdda  sky130_fd_pr__pfet_g5v0d10v5 
 xcur_tgn    test       en_iref    rep_out    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 xcur_tgp    test       en_iref_n  rep_out    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=2    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-
-cw_vpm       vpm         vss  3f
-cw_vnm       vnm         vss  3f
-cw_bias_pd   bias_pd2    vss  2f
-cw_bias_p    bias_p2     vss  2f
-cw_vbe_inb   sel_vbe_n   vss  2f
-cw_vbe_en    en_vbe      vss  3f
-cw_vbe_enb   en_vbe_n    vss  3f
-cw_vbe_lock  vbe_lock    vss  1f
-cw_ref_inb   sel_vref_n  vss  2f
-cw_ref_lat   lat_vref    vss  3f
-cw_ref_latb  lat_vref_n  vss  3f
-cw_ref_upa   ref_upa     vss  1f
-cw_ref_up    ref_upb     vss  1f
-cw_ref_dn    ref_dn      vss  1f
-cw_refb_upa  refb_upa    vss  1f
-cw_refb_up   refb_upb    vss  1f
-cw_refb_dn   refb_dn     vss  1f
-cw_ref_en    en_vref     vss  3f
-cw_ref_enb   en_vref_n   vss  5f
-cw_cur_inb   sel_iref_n  vss  2f
-cw_cur_en    en_iref     vss  3f
-cw_cur_enb   en_iref_n   vss  3f
-cw_cur_lock  cur_lock    vss  1f
-cw_vbe_copy  vbe_copy    vss  3f
-cw_rep_mida  rep_mida    vss  2f
-cw_rep_midb  rep_midb    vss  2f
-cw_rep_cas   rep_cas     vss  2f
-cw_rep_out   rep_out     vss  2f
-cw_sel_vbe   sel_vbe     vss  3f
-cw_sel_vref  sel_vref    vss  3f
-cw_sel_iref  sel_iref    vss  3f
-cw_vref_raw  vref_raw    vss  3f
-cw_test      test        vss  10f
-
 .ends pufref_testmux
