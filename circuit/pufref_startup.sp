@@ -18,8 +18,9 @@ xps5   ps5    vpg    ps4    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad
 xps6   ps6    vpg    ps5    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpsc   sense  vpc    ps6    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* sense diode and 1:10 release, small gates so kick follows the sense
-* current within a microsecond
+* sense diode and 1:16 release, small gates so kick follows the sense
+* current within a microsecond; 16 units trip once the sense carries a
+* sixteenth of the pull-up, well before the core reaches its current
 xnsd   sense  sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnr1   kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnr2   kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -31,13 +32,19 @@ xnr7   kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad
 xnr8   kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnr9   kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnr10  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnr11  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnr12  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnr13  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnr14  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnr15  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnr16  kick   sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Kick pull-up
 * ----------------------------------------------------------------------------
 * Gate on vnc, which is low while no current flows and near 1.1 V once the
 * core runs, so the pull-up is strongest before start.
-* 320 um of series gate, 33 nA at tt once started and 2 to 12 times below
+* 320 um of series gate, 33 nA at tt once started and 7 to 9 times below
 * what the release can sink at every corner
 xpu1   pu1    vnc    vdda   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpu2   pu2    vnc    pu1    vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -69,32 +76,27 @@ xpu16  kick   vnc    pu15   vdda  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  ad
 * kick diode, the unit of every injector
 xnkd   kick   kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* 16 units on vpg, near 0.75 uA at tt before start
+* 5 units on vpg, 0.35 to 0.5 uA at tt before start. Pulled this gently,
+* vpg passes its settled value by 20 mV at most before the sense trips, at
+* tt, ss_cold and ff_hot. At ff, 3.6 V and -40 C the pull is three times
+* stronger against the core's current, and vpg passes it by 0.15 V.
 xnkg1  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkg2  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkg3  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkg4  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkg5  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg6  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg7  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg8  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg9  vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg10 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg11 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg12 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg13 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg14 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg15 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkg16 vpg    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* 8 units on vpc, which carries only cascode gates
+* 4 units on vpc, which carries only cascode gates; they hold vpc within
+* 0.3 V of its settled value at tt, ss_cold and ff_hot, enough to open the
+* cascodes
 xnkc1  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkc2  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkc3  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnkc4  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkc5  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkc6  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkc7  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnkc8  vpc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* 1 unit on vnc. A supply ramp couples vnc up through the pull-up's gates
+* and leaves it there for tens of microseconds; held low, it keeps the
+* pull-up at full strength until the release.
+xnkn1  vnc    kick   vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 .ends pufref_startup

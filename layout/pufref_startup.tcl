@@ -116,71 +116,73 @@ proc drop {net x y} {
 # ----------------------------------------------------------------------------
 # NMOS bank
 # ----------------------------------------------------------------------------
-# Five bus lines with four columns between them. The release column (l=2)
-# carries the sense diode at its foot, the two vpg injector columns (l=4)
-# share their drain bus, and the vpc column stands on the kick diode. The
-# kick diode keeps a gate strap of its own, apart from the injectors above.
+# Nine bus lines with eight columns between them, each column on one gate
+# net. The two release columns (l=2) come first, the sense diode at the
+# foot of the first. The l=4 columns on kick follow: the kick diode, whose
+# drain bus and gate meet on the kick track, the vpg and vpc injectors and
+# the vnc hold. Each drain net's units share the bus between two columns.
 
 set nm_x0      0.0
 set nm_y0      2.0
-set bus_net    {kick vss vpg vss vpc}
-set bus_x      {}
-set x [expr {$nm_x0 + 1.5}]
-lappend bus_x $x
-set x [expr {$x + $rel_col + $nm_bus_dx}]
-set rel_x $x
-set x [expr {$x + $rel_col + $nm_bus_dx}]
-lappend bus_x $x
-foreach name {inj_a inj_b inj_c} {
-    set x [expr {$x + $kck_col + $nm_bus_dx}]
-    set ${name}_x $x
-    set x [expr {$x + $kck_col + $nm_bus_dx}]
-    lappend bus_x $x
-}
-set nm_ring_x1 $nm_x0
-set nm_ring_x2 [expr {[lindex $bus_x end] + 1.5}]
 
 # injector gate net
 set inj_gate kick
 
-# release column: sense diode, then ten release units on kick
-set rel_ys {}
-for {set k 0} {$k < 11} {incr k} { lappend rel_ys [expr {$nm_y0 + $k * $nm_pitch}] }
-foreach y $rel_ys {
-    place $release_cell $rel_x $y
-    nmos_stub $rel_x $rel_col $y right
-    if {$y != $nm_y0} { nmos_stub $rel_x $rel_col $y left }
-}
-nmos_diode $rel_x $rel_col $nm_y0 left
-set rel_top [lindex $rel_ys end]
+# kind, gate net, units from the foot up, left and right bus
+set columns [list \
+    [list rel sense     9 kick vss ] \
+    [list rel sense     8 vss  kick] \
+    [list kck kick      1 kick vss ] \
+    [list kck $inj_gate 3 vss  vpg ] \
+    [list kck $inj_gate 2 vpg  vss ] \
+    [list kck $inj_gate 2 vss  vpc ] \
+    [list kck $inj_gate 2 vpc  vss ] \
+    [list kck kick      1 vss  vnc ]]
 
-# vpg injectors, eight a column
-set inj_ys {}
-for {set k 0} {$k < 8} {incr k} { lappend inj_ys [expr {$nm_y0 + $k * $nm_pitch}] }
-foreach xc [list $inj_a_x $inj_b_x] {
-    foreach y $inj_ys {
-        place $kick_cell $xc $y
-        nmos_stub $xc $kck_col $y left
-        nmos_stub $xc $kck_col $y right
+proc column_half {kind} {
+    global rel_col kck_col
+    return [expr {$kind eq "rel" ? $rel_col : $kck_col}]
+}
+
+# Bus and column centres. The first bus sits 3 um in, which keeps every
+# injector gate drop clear of the pull-up's kick drop coming down from the
+# n-well: an injector drop under it would join kick to any other gate net.
+set x [expr {$nm_x0 + 3.0}]
+set bus_x   [list $x]
+set bus_net [list [lindex $columns 0 3]]
+set col_x   {}
+foreach column $columns {
+    set half [column_half [lindex $column 0]]
+    set x [expr {$x + $half + $nm_bus_dx}]
+    lappend col_x $x
+    set x [expr {$x + $half + $nm_bus_dx}]
+    lappend bus_x $x
+    lappend bus_net [lindex $column 4]
+}
+set nm_ring_x1 $nm_x0
+set nm_ring_x2 [expr {[lindex $bus_x end] + 1.5}]
+
+# units; the sense diode's drain joins its gate strap, off the kick bus
+set nm_top $nm_y0
+foreach column $columns xc $col_x {
+    lassign $column kind gate units
+    set cell [expr {$kind eq "rel" ? $release_cell : $kick_cell}]
+    set half [column_half $kind]
+    for {set k 0} {$k < $units} {incr k} {
+        set y [expr {$nm_y0 + $k * $nm_pitch}]
+        place $cell $xc $y
+        nmos_stub $xc $half $y right
+        if {$xc == [lindex $col_x 0] && $k == 0} {
+            nmos_diode $xc $half $y left
+        } else {
+            nmos_stub $xc $half $y left
+        }
     }
+    set nm_top [expr {max($nm_top, $y)}]
 }
-set inj_top [lindex $inj_ys end]
-
-# kick diode under the eight vpc injectors
-set vpc_ys {}
-for {set k 0} {$k < 8} {incr k} { lappend vpc_ys [expr {$nm_y0 + 1.6 + $k * $nm_pitch}] }
-place $kick_cell $inj_c_x $nm_y0
-nmos_stub $inj_c_x $kck_col $nm_y0 left
-nmos_diode $inj_c_x $kck_col $nm_y0 right
-foreach y $vpc_ys {
-    place $kick_cell $inj_c_x $y
-    nmos_stub $inj_c_x $kck_col $y left
-    nmos_stub $inj_c_x $kck_col $y right
-}
-set vpc_top [lindex $vpc_ys end]
 
 set nm_ring_y1 [expr {$nm_y0 - $nm_half_h - 1.2}]
-set nm_ring_y2 [expr {$rel_top + 0.69 + 1.2}]
+set nm_ring_y2 [expr {$nm_top + 0.69 + 1.2}]
 tap_ring mvpsub $nm_ring_x1 $nm_ring_y1 $nm_ring_x2 $nm_ring_y2
 
 # channel tracks over the ring
@@ -193,15 +195,21 @@ foreach net $track_nets {
 }
 
 # bus lines: vss down to the ring, the drain buses up to their tracks
-foreach net $bus_net xb $bus_x {
-    switch $net {
-        kick { set lo [lindex $rel_ys 1]; set hi $rel_top }
-        vpg  { set lo $nm_y0;             set hi $inj_top }
-        vpc  { set lo [lindex $vpc_ys 0]; set hi $vpc_top }
-        vss  { set lo $nm_ring_y1;        set hi [expr {$xb < $inj_a_x ? $rel_top : $vpc_top}] }
+set last [expr {[llength $columns] - 1}]
+for {set b 0} {$b <= [llength $columns]} {incr b} {
+    set net [lindex $bus_net $b]
+    set xb  [lindex $bus_x $b]
+    set lo  1e9
+    set hi  -1e9
+    foreach c [list [expr {$b - 1}] $b] {
+        if {$c < 0 || $c > $last} { continue }
+        set units [lindex $columns $c 2]
+        set first [expr {$b == 0 ? 1 : 0}]
+        set lo [expr {min($lo, $nm_y0 + $first * $nm_pitch)}]
+        set hi [expr {max($hi, $nm_y0 + ($units - 1) * $nm_pitch)}]
     }
     if {$net eq "vss"} {
-        vwire m1 $xb $lo $hi 0.115
+        vwire m1 $xb $nm_ring_y1 $hi 0.115
     } else {
         set yv [expr {$hi + $nm_strap}]
         vwire m1 $xb $lo $yv 0.115
@@ -210,21 +218,13 @@ foreach net $bus_net xb $bus_x {
     }
 }
 
-# column gates
-set yv [expr {$rel_top + $nm_strap}]
-via1 $rel_x $yv
-drop sense $rel_x $yv
-foreach xc [list $inj_a_x $inj_b_x] {
-    set yv [expr {$inj_top + $nm_strap}]
+# column gates from the top strap
+foreach column $columns xc $col_x {
+    lassign $column kind gate units
+    set yv [expr {$nm_y0 + ($units - 1) * $nm_pitch + $nm_strap}]
     via1 $xc $yv
-    drop $inj_gate $xc $yv
+    drop $gate $xc $yv
 }
-set yv [expr {$vpc_top + $nm_strap}]
-via1 [expr {$inj_c_x + 1.0}] $yv
-drop $inj_gate [expr {$inj_c_x + 1.0}] $yv
-set yv [expr {$nm_y0 - $nm_strap}]
-via1 [expr {$inj_c_x - 1.0}] $yv
-drop kick [expr {$inj_c_x - 1.0}] $yv
 
 # ring to its track
 via1 0.8 $nm_ring_y2
@@ -320,7 +320,7 @@ foreach net {vdda vss vpg vpc vnc kick sense} {
 # Output
 # ----------------------------------------------------------------------------
 
-# Magic reports eight CIF errors on HVI, where parent and child disagree in
+# Magic reports twelve CIF errors on HVI, where parent and child disagree in
 # slivers across the NMOS bank's columns. They concern its hierarchical
 # output only, and the GDS written here passes KLayout's and Magic's DRC in
 # sign-off.
