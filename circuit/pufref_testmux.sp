@@ -116,9 +116,10 @@ xrefb_upsw  en_vref_n  lat_vref   refb_upb   vdda  sky130_fd_pr__pfet_g5v0d10v5 
 xrefb_dnsw  en_vref_n  lat_vref   refb_dn    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1    ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xrefb_dn    refb_dn    vnm        vss        vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=20   ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* Gate presets, about 35 fF each. They hold the gate pair open while the
-* drivers have no bias on a vdda ramp, and set most of the ramp time.
-xpre_ref_en   en_vref   vss        sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+* Gate presets. They hold the gate pair open while the drivers have no
+* bias on a vdda ramp, and set most of the ramp time. en_vref's is the
+* larger, since the drawn leaf couples it about 7 fF to the rising side.
+xpre_ref_en   en_vref   vss        sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 xpre_ref_enb  en_vref_n vdda       sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
 * ----------------------------------------------------------------------------

@@ -3,9 +3,9 @@
 # plot_layout.py  Pictures of the drawn leaves for the datasheet
 # ============================================================================
 """Draw doc/core_layout.png from build/layout/pufref_core.gds, and
-doc/leaves_layout.png from the start-up, cascode bias, buffer and sinks side
-by side at one scale, with KLayout's Python module. Run from the project root
-after `make layout`: $PYTHON_EXE doc/plot_layout.py"""
+doc/leaves_layout.png from the start-up, cascode bias, buffer, sinks and test
+multiplexer side by side at one scale, with KLayout's Python module. Run
+from the project root after `make layout`: $PYTHON_EXE doc/plot_layout.py"""
 
 import pathlib
 import sys
@@ -16,7 +16,7 @@ import klayout.lay as lay
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYOUT_DIR = ROOT / "build" / "layout"
 CORE = "pufref_core"
-LEAVES = ["pufref_startup", "pufref_cbias", "pufref_buffer", "pufref_sinks"]
+LEAVES = ["pufref_startup", "pufref_cbias", "pufref_buffer", "pufref_sinks", "pufref_testmux"]
 GAP_UM = 10.0
 WIDTH = 1000
 

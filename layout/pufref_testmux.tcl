@@ -108,10 +108,15 @@ set y_pu  [expr {$y_lat + 2.23}]
 set y_rep [expr {$y_pu + 0.715 + 0.8 + 3.005}]
 set p_ring_y2 [expr {$y_rep + 3.005 + 1.0}]
 
-# tracks, bottom up, 0.8 um apart so that pads on neighbouring tracks clear;
-# the first four stay right of the transmission gates
-set track_nets {vdda vddl lat_vref lat_vref_n en_vbe en_vbe_n en_iref en_iref_n \
-                    en_vref en_vref_n}
+# tracks, bottom up, 0.8 um apart so that pads on neighbouring tracks clear.
+# The three nets that close the transmission gates run lowest, under the
+# well's edge, side by side and clear of every net that rises with vdda. On
+# a ramp, and with vddl absent, nothing drives them until the local bias
+# reaches the pulls and sinks about 100 us later, so they hold low by their
+# presets against their coupling alone. Between en_vref_n and en_iref_n,
+# en_vref rose to 0.74 V and its NMOS gate leaked VREF_RAW onto the test pin.
+set track_nets {en_vref en_vbe en_iref lat_vref vddl vdda lat_vref_n en_vbe_n \
+                    en_iref_n en_vref_n}
 set k 0
 foreach net $track_nets {
     set track_y($net)  [expr {17.0 + 0.8 * $k}]
@@ -566,15 +571,15 @@ foreach {name cell x top bot} $row_a {
     }
 }
 
-# row B: name x top-net bottom-net
+# row B: name cell x top-net bottom-net
 set row_b [list \
-    dec_vnm [expr {$c0 - 4.0}] vnm       vss \
-    dec_vpm [expr {$c0 + 8.89}] vpm      vdda \
-    ref_en  [expr {$c1 - 4.5}] en_vref   vss \
-    ref_enb [expr {$c1 + 5.0}] en_vref_n vdda]
-foreach {name x top bot} $row_b {
-    place $c5 $x $y_b
-    lassign [dict get $plate c5] hw hh
+    dec_vnm c5 [expr {$c0 - 4.0}] vnm       vss \
+    dec_vpm c5 [expr {$c0 + 8.89}] vpm      vdda \
+    ref_en  c6 [expr {$c1 - 4.0}] en_vref   vss \
+    ref_enb c5 [expr {$c1 + 5.9}] en_vref_n vdda]
+foreach {name cell x top bot} $row_b {
+    place [set $cell] $x $y_b
+    lassign [dict get $plate $cell] hw hh
     # top plate out to a pad on the left
     set xp [expr {$x - $hw - 1.5}]
     paint_rect m4 [expr {$xp - 0.2}] [expr {$y_b - 0.3}] [expr {$x - 2.8}] [expr {$y_b + 0.3}]
@@ -589,7 +594,7 @@ foreach {name x top bot} $row_b {
         vpm { hwire m2 $xp $x_vpm $y_b }
         default { drop2 $top $xp $y_b }
     }
-    set xm [expr {$x + [dict get $margin c5]}]
+    set xm [expr {$x + [dict get $margin $cell]}]
     if {$bot eq "vss"} {
         via2 $xm [expr {$y_b - 2.0}]
         vwire m2 $xm $n_ring_y1 [expr {$y_b - 2.0}]
