@@ -543,8 +543,113 @@ Run K1 is the core deck without the sinks, in a scratch copy.
        the nulling value. The schematic follows the drawn length
      - LVS of the drawn buffer; buffer_pm and pm rows in S3
 
-9 Findings left open
-====================
+9 Review of the drawn leaves
+============================
+
+The landing with five leaves drawn was run again from a clean clone, and its
+benches at eight further corners and over 300 seeds. The findings are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+@E1@
+   * - E2
+     - The README called every whole-circuit row extracted, while the test
+       multiplexer was still its schematic and the routes between leaves
+       are estimates
+     - minor
+     - The README's table names each row's view as signoff prints it. All
+       six leaves are now extracted, the routes between them keep their
+       estimates until the reference is drawn, and the kit's select
+       buffers are its transistor netlist, which signoff prints as "on the
+       schematic"
+     - README results of S4
+   * - E3
+     - CI's 30 seeds read a sigma of 8.87 mV against 6.58 mV over 300
+       seeds, and the datasheet gave the 30-seed figure as the circuit's
+     - minor
+     - The datasheet gives the 300-seed sigma of run M4 and says that CI's
+       30 seeds are the first 30 of those 300. The other nine sets of 30
+       read 5.22 to 6.95 mV
+     - datasheet section 3.5, run M4
+   * - E4
+     - The start-up and sinks scripts had not been read against their
+       schematics line by line, and the failures of the session that drew
+       them were not recorded
+     - minor
+     - Both scripts read against their schematics. The sinks script draws
+       its schematic, with two matching weaknesses and one unshielded gate
+       line listed in the failures note, section 12.3. The start-up script
+       was redrawn with the new start-up and read in full
+     - doc/failures.rst, section 12
+   * - E5
+     - vref sources only 0.65 to 0.7 uA DC at the slow cold corners before
+       VREF falls
+     - beyond
+     - Left as documented in the datasheet's load table. A larger output
+       source costs current in every mode
+     - datasheet section 3.3, load bench run L1
+
+10 Review of the hard-macro plan
+================================
+
+The plan for the test multiplexer's layout, the reference assembly, the top
+and the macro was reviewed before any of them was drawn. H1 and H3 apply to
+the test multiplexer and are listed in the table below. H2, H4 and H5 come
+with the reference assembly, the top and the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - The generated lists were made for one view. A run of another set of
+       drawn cells would alter resistors that it lacks, read probes that it
+       lacks, or, for a node, create a floating one and print figures for
+       a circuit whose resistors lost their TC
+     - serious
+     - Each configuration names its view in its ``[spice] init`` and hands
+       its runs ``build/lists/VIEW/lists.inc``, which ``make lists`` writes
+       from that configuration's own extraction. A list of another view
+       stops the run with an error, and so does a name that the netlist
+       lacks. ngspice runs a loop over an unset list no times without a
+       word, so every bench include first checks that the lists are there
+     - every configuration's rows in S4; scratch runs K2a, K2b and K3,
+       all refused
+   * - H3
+     - One drawing repeated for the three channels of the test multiplexer
+       would lose the interlocks, presets and slow driver in which they
+       differ
+     - serious
+     - Only the shifter's common part is one drawing, placed three times.
+       The interlocks, presets and the slow driver are drawn per channel
+     - LVS of pufref_testmux in S4
+
+Run K2a is the buffer's configuration named as the whole-circuit view and
+handed its lists: the loop-gain bench at tt stopped on "no such device"
+at the first of the extracted core's 34 resistor bodies (68 errors in
+all), since that run simulates the core on its schematic. Run K2b kept the buffer's view and was handed
+the whole-circuit lists: it stopped on the lists' view check. Run K3 gave
+the whole-circuit noise bench the body-noise list of the buffer's view,
+relabelled to pass the view check: 30 of its 36 noise sources named
+nodes of the schematic core, which the extracted core lacks, and the run stopped with
+its transient unable to start. All three were scratch copies run through
+``signoff sim`` at tt.
+
+11 Findings left open
+=====================
 
 Only C9 is open. The stretch row on the test-mode shift is printed unmet,
 with the three attempts of the failures note, section 9. Every other

@@ -590,3 +590,146 @@ back into the supply. The same point at a 1 us step, at 0.5 us, or with
 Gear integration settles at 1208.6 mV with 4.97 uA from vdda (scratch copies
 of the bench through ``signoff sim``). Both temperature sweeps now take a
 1 us largest step.
+
+12 Test multiplexer drawn and start-up overshoot
+=================================================
+
+12.1 Enable tracks over vpg in the drawn test multiplexer
+---------------------------------------------------------
+
+The first drawing of the test multiplexer ran its metal3 enable tracks over
+the I0 replica's row, and its vpg and vpc lines beside en_vref_n. The
+extraction put about 20 fF from the en and latch nets onto vpg, and VREF
+moved by 0.037 % on entering VBE mode and by 0.161 % on entering current
+mode at tt, against 0.0019 % and 0.0012 % with the schematic. The PMOS
+rows were reordered so that the tracks lie over gates on vpm only, the
+replica went to the top of the well, and vpg and vpc leave on metal3 to the
+left edge. vpg now couples 0.04 fF to any switching net, and both entries
+read as on the schematic.
+
+12.2 Smaller faults of the first test multiplexer drawing
+---------------------------------------------------------
+
+The sel_vbe pin line crossed the gate of xbias_n and put 0.67 fF on vng.
+xbias_n moved to the lowest row, right of that line, which leaves 0.10 fF.
+Each vddl well stood 0.37 um from its pull-down's HVI, and Magic reported
+"parent and child disagree" on HVI when it wrote the cell. The pull-downs
+moved down to 0.78 um. The drain of xbias_pd3 ended on a column gate line
+that runs only between rows, and LVS found it open. It is now strapped to
+the device's own top strap. The first cut also broke three rules: a MIM
+top-plate pad closer than 1.2 um to its plate (capm.2b_a) and 1.34 um to
+the MIM (capm.11), a via stack 0.13 um from a gate strap (met1.2), and two
+via2 0.285 um apart on the vdda track (via2.2). Each was moved.
+
+12.3 Sinks layout read against its schematic
+---------------------------------------------
+
+The sinks script was read line by line against circuit/pufref_sinks.sp and
+the drawing helpers, and its GDS and extraction were inspected with KLayout.
+Every device has its schematic size, every terminal lands on its schematic
+net, the placed order is the plan's in both rows, the dummies are tied to
+vss on every terminal, and there is one substrate tie. Three weaknesses that
+LVS cannot see were found and left as they are.
+
+- Each metal2 track stops at its last via, so the right end of each row
+  has less metal2 over the channel (16.0 % of the unit channel on the left,
+  3.2 % at the right end, 12.8 to 16.0 % averaged per sink).
+- The vng track runs 47 um between the ib3 and ibias0 tracks without a
+  shield, and couples 3.20 fF to ibias0 against 0.23 fF to each of the
+  other outputs. A step on sink 0's output therefore reaches every sink
+  through vng.
+- Every unit source returns through one metal2 track fed from the left. A
+  hand estimate puts each sink's mean source 2 to 7 uV below the reference
+  unit's, 0.01 to 0.02 % of its current, far inside the 2 % row.
+
+The plan's order cancels linear gradients only, and two comments of the
+script did not say what the code draws. They were corrected without a change
+to the GDS. The session that first drew the start-up and sinks ended
+before its design failures were written down, and they are not known.
+
+12.4 Start-up overshoot from a dead start
+-----------------------------------------
+
+From a dead start at tt, VREF peaked at 1489.8 mV, 280.7 mV over its final
+value, and at 1683.6 mV at ff, 3.6 V and -40 C. The waveforms showed the
+cause. The kick reached 0.88 V at 2 us and the 16 vpg injectors pulled about
+1.1 uA, so vpg passed its settled 1.846 V at 5.8 us and went on to 1.675 V
+at 7.5 us. The sense copy reads current only after it has crossed 120 um of
+series channel, so its output stayed at zero until 5.5 us, and the kick fell
+only between 7.0 and 8.0 us. By then the core's NMOS gate was overcharged
+and VREF_RAW peaked at 1.73 V at 8.2 us, and vpg returned on the core's own
+slow pole (1.83 V at 25 us). The low vpc followed the core's excess current
+and was not the cause. Two vpc injectors instead of eight left the
+overshoot at 288 mV. The drawn wiring on kick (17.5 fF) and sense (13 fF)
+slowed the release further, 278 mV against 153 mV for the schematic without
+it. Three changes were tried before the one that was kept, each on the
+start-up's schematic with estimated wiring.
+
+1. A sense stack of three units in place of six read 16 mV at tt, but drew
+   30 nA, 62 nA in all against the start-up's 50 nA. A 24-unit pull-up to
+   pay for it slowed the ramp start-up at ss_cold to 121 us.
+2. Five vpg injectors alone stalled the ramp start-up at ss_cold at 97 us.
+   The release came before nb and vng had charged, vpc rose above vpg and
+   the cascodes choked the core. A release driven by vnc, or a pull-up fed
+   from vpc, did not start at ss_cold at all, because vnc stays near 0.9 V
+   after a ramp.
+3. A copy of the injection subtracted from the sense raised the overshoot
+   to 647 mV at tt, because the release then waits for the NMOS side while
+   the whole injection runs on.
+
+The start-up now has five injectors on vpg, four on vpc, a 1:16 release and
+one injector on vnc. The vnc injector holds vnc low until the release, since
+a ramp couples vnc up to about 1 V through the pull-up's gates and weakens
+the pull-up for tens of microseconds. vpg now passes its settled value by
+20 mV at most, and vpc stays within 0.3 V of its own while the kick is
+high. The sense stack and the pull-up are unchanged, so the start-up still
+draws 47 nA at tt. What remains of the dead-start overshoot is the buffer
+recovering from its slew. The dead start reads 53.7 mV at tt and 67.7 mV at
+ss_cold, and 256.6 mV at ff, 3.6 V and -40 C, which is no sign-off corner.
+The ramp start-up became slower at tt, 56.5 us against 36.1 us.
+
+When the planted fault was applied to the redrawn script, an injector gate
+drop that the fault moves onto the sense track lay under the pull-up's kick
+drop, and the two shorted on metal2. The NMOS bank moved 1.5 um to the
+right.
+
+12.5 Start-up layout read against its schematic
+------------------------------------------------
+
+The redrawn start-up script was read line by line against its schematic,
+and its extraction was read. All 51 devices match the schematic in size and
+in the net of every terminal, the series stacks run in the order their
+comments give, every PMOS sits in the one well tied to vdda, and the NMOS
+bank's ring is the only substrate tie. Two weaknesses were found and left as
+they are. The sense cascode stands at the right end of the well and the
+release columns at the left end of the bank, so sense is a 58 um metal3
+track with 16.8 fF of wiring, and it runs beside the vpg track for 47 um
+with 3.6 fF between them. kick fans out to six columns and carries 26.5 fF
+of wiring. Moving the release columns under the sense column would shorten
+both. The comments on shared buses, two unused entries of the bus tables,
+an unused return value and an unused global were also noted.
+
+12.6 VREF_RAW gate lifted during power-up
+-----------------------------------------
+
+With the six leaves extracted, the start-up at tt read 132 us and VREF dipped
+by 2.2 % at 130 us, while the seq bench's largest gate drive with vddl late
+read 0.75 V against 0.5 V. The test multiplexer's local bias takes about
+120 us to reach its sinks after a ramp, and until then nothing drives
+en_vref. Its enable track lay over the well between en_vref_n and en_iref_n,
+which rise with vdda, and the ramp lifted it to 0.6 V. When vnm rose,
+en_vref_n was pulled up to vdda and took en_vref to 0.74 V, and the NMOS
+gate of the VREF_RAW channel leaked the reference onto the test pin. The
+schematic, without that coupling, held en_vref at 0.24 V. The en_vref track
+first moved between en_vbe and en_iref, which their presets hold at vss,
+and then under the well's edge, which left it at 0.47 V at tt and 0.49 V at
+ff_hot, because its drop from the slow driver grew longer over the bias
+rows. Its preset then grew from 5 x 5 to 6 x 6 um, which held it at 0.37 V
+at tt and 0.39 V at ff_hot. The seq bench with vddl late then read 0.58 V at
+ff_hot on en_iref, which had come to lie beside en_vref_n, since with vddl
+absent the input inverters do not hold the gates either. The three closing
+gates en_vref, en_vbe and en_iref now run as the three lowest tracks side by
+side, under lat_vref, and the largest gate drive with vddl late reads
+0.38 V at tt, 0.46 V at ff_hot and 0.30 V at ss_cold in scratch runs. The
+same three as the highest tracks, which shortens their drops across the
+well, read 0.52 V at ff_hot.
