@@ -173,6 +173,8 @@ CROSSINGS_OUT := build/crossings
 .PHONY: crossings
 
 crossings: cosim lists
+	signoff extract bench/crossings.toml
+	python3 bench/make_lists.py bench/crossings.toml
 	signoff sim bench/crossings.toml core startup dead compliance pm psrr idd top seq supply -j 2 \
 	    --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1; status=$$?; \
 	cat $(CROSSINGS_OUT).log; \
