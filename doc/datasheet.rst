@@ -14,13 +14,16 @@ cascoded sinks deliver 4 I0 each. A serial test mode routes VBE, VREF_RAW or
 a replica of I0 to the test pin. A real-number SystemVerilog model stands in
 for the block in chip-level simulations.
 
-The core and output branch, start-up, cascode bias, buffer and sinks are
-drawn in Magic and extracted. Every figure marked "extracted" comes from a
-simulation in which these five leaves are extracted layouts and the test
-multiplexer is a schematic with junction areas and estimated wire loads. The
-nets between leaves carry estimated wire loads until the top assembly is
-drawn. Figures marked "extracted core" come from the earlier runs in which
-only pufref_core was extracted and the other leaves were schematics. Figures
+The six analog leaves (core and output branch, start-up, cascode bias,
+buffer, sinks and test multiplexer) are drawn in Magic and extracted. Every
+figure marked "extracted" comes from a simulation in which these six leaves
+are extracted layouts. The nets between leaves carry estimated wire loads
+until the reference assembly is drawn, and the select buffers in front of
+the test multiplexer are the kit's transistor netlists. Figures marked
+"five leaves" come from earlier runs in which the test multiplexer was its
+schematic and the start-up was the earlier design of section 4.1, and
+figures marked "extracted core" from runs in which only pufref_core was
+extracted. Figures
 marked "model" come from the real-number model. The runs are named in
 section 9. The corners are tt (3.3 V, 27 C), ss_cold (ss, high resistance
 and capacitance, 3.0 V, -40 C) and ff_hot (ff, low resistance and
@@ -55,38 +58,41 @@ tester.
 3.1 Main figures
 ----------------
 
-The characteristics below are the results of run S3 with five leaves
+The characteristics below are the results of run S4 with the six leaves
 extracted. The typical value is at tt, and the minimum and maximum are taken
 over the three corners unless the condition names one corner. signoff's own
-table marks these rows "met on the schematic", because the test multiplexer
-is not drawn.
+table marks these rows "met on the schematic", because the kit's select
+buffers are simulated from its transistor netlist and have no layout here.
 
 ===============================  =======  =======  =======  ======  ==========================
 Parameter                        Min      Typ      Max      Unit    Condition
 ===============================  =======  =======  =======  ======  ==========================
-VREF                             1206.0   1209.0   1209.0   mV      lowest at ff_hot
-Temperature coefficient                   11.4     50       ppm/C   box method, -40 to 125 C, tt
-TC over mismatch                          15.4     23.8     ppm/C   median and largest, 30 seeds, tt
-VREF sigma                                8.87     12       mV      30 fixed seeds, tt
+VREF                             1205.7   1208.9   1208.9   mV      lowest at ff_hot
+Temperature coefficient                   12.0     50       ppm/C   box method, -40 to 125 C, tt
+TC over mismatch                          15.4     23.8     ppm/C   five leaves, 30 seeds, tt, run T1
+VREF sigma                                6.56     12       mV      300 fixed seeds, tt, run M5
 Supply current                            4.12     8        uA      tt, bias outputs excluded
-PSRR at 1 kHz                    46.0     48.7     51.1     dB      10 pF on vref
-Supply gain at DC                         2.43     2.67     mV/V    3.0 to 3.6 V, settled
+PSRR at 1 kHz                    46.2     48.9     51.3     dB      10 pF on vref
+Supply gain at DC                         2.38     2.61     mV/V    3.0 to 3.6 V, settled
 Output resistance at DC          128      145      165      ohm     vref, 1 Hz
 Load sourced from vref           0.65     1.0      1.9      uA      VREF within 1 mV
 Load sunk into vref              40       80       135      uA      VREF within 1 mV
-Start-up to 1 %                           36.1     60.9     us      10 us supply ramp
+Start-up to 1 %                  54.6     56.5     58.2     us      10 us supply ramp
+Start-up overshoot                        0.16     0.16     mV      10 us supply ramp
+Dead-start overshoot                      52.9     67.7     mV      from the zero-current state
 Buffer phase margin              69.0     74.4     80.1     deg     10 pF on vref
 Bias sink current                0.573    1.007    1.972    uA      pin at 1.5 V
-Bias sink change                          0.49     0.81     %       pin 0.5 to 2.5 V
+Bias sink change                          0.49     0.82     %       pin 0.5 to 2.5 V
 VBE readback error                        0.28     0.36     mV      1 Gohm and 50 pF tester
 VREF_RAW readback error                   1.40     1.90     mV      1 Gohm and 50 pF tester
-Replica readback error                    0.38     0.67     %       pin forced to 1.0 V
+Replica readback error                    0.39     0.68     %       pin forced to 1.0 V
 VREF shift in test mode                   1.37     1.87     mV      stretch limit 0.5 mV, unmet
-VREF excursion on a mode change                    0.43     %       tester rules of section 4.3
+VREF excursion on a mode change                    0.47     %       tester rules of section 4.3
 ===============================  =======  =======  =======  ======  ==========================
 
-The TC over mismatch comes from ``make tc-spread`` (run T1) and the load
-limits from the load bench (run L1, section 3.3). The VREF_RAW node has an
+The TC over mismatch comes from ``make tc-spread`` (run T1, five leaves)
+and the load limits from the load bench (run L1, five leaves, section 3.3).
+The output resistance is the psrr bench's figure in run S4. The VREF_RAW node has an
 output resistance of 1.16 Mohm at tt and 1.57 Mohm at ss_cold, so the 1 Gohm
 tester moves it by 1 to 2 mV. The buffered VREF follows it, which is why the
 shift in test mode misses its 0.5 mV stretch limit. Three attempts to meet
@@ -97,36 +103,36 @@ current budgets.
 ---------------------------
 
 The vdda current of each leaf is the sum of the currents of its devices on
-vdda, read by the top bench in normal mode after start-up (run S3). The
+vdda, read by the top bench in normal mode after start-up (run S4). The
 plan's budgets at 27 C and tt are given beside them in the table below.
 Every branch is PTAT, so the currents scale with the corner.
 
 ===================  ======  ======  =======  ======  ==============================
 Block                Budget  tt      ss_cold  ff_hot  Note
 ===================  ======  ======  =======  ======  ==============================
-Core and output      1.50    1.510   0.859    2.957   4 I0 in the core, 2 I0 out
+Core and output      1.50    1.509   0.859    2.956   4 I0 in the core, 2 I0 out
 Start-up             0.05    0.047   0.027    0.072   sense copy and pull-up
 Cascode bias         0.75    0.763   0.461    1.432   I0 copy for the sinks' diode
-Buffer               1.50    1.531   0.991    2.723   2 % over its budget
-Test multiplexer     0.30    0.268   0.153    0.526   replica of I0 and local bias
-Total                4.10    4.119   2.491    7.711   uA
+Buffer               1.50    1.530   0.991    2.722   2 % over its budget
+Test multiplexer     0.30    0.268   0.152    0.526   replica of I0 and local bias
+Total                4.10    4.119   2.490    7.709   uA
 ===================  ======  ======  =======  ======  ==============================
 
 The buffer draws 2 % over its 1.5 uA budget at tt, because its tail and
 load units are short stacks whose ratio to the core unit is not exact. Over
 the crossings of section 3.6 the largest supply current is 7.67 uA, at ff,
-3.0 V and 125 C with low passives (run X3). At ff_hot, a sign-off corner, it
-is 7.71 uA. The specification's 8 uA holds at typical.
+3.0 V and 125 C with low passives (run X3, five leaves). At ff_hot, a
+sign-off corner, it is 7.71 uA. The specification's 8 uA holds at typical.
 
 3.3 Output and load
 -------------------
 
 The buffer's closed-loop output resistance at 1 Hz is 145 ohm at tt, 165 ohm
-at ss_cold and 128 ohm at ff_hot (psrr bench, run S3). Its phase margin
+at ss_cold and 128 ohm at ff_hot (psrr bench, run S4). Its phase margin
 stays at 55 degrees or more at every corner for a load from 1 pF to 21 pF
 on vref. The binding corner is ff_hot, which reads 55.5 degrees at 21 pF
 and 54.6 degrees at 22 pF. The phase margin against the load is listed in
-the table below (run P2).
+the table below (run P2, five leaves).
 
 ========  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner    1 pF   5 pF   10 pF  15 pF  21 pF  22 pF  27 pF  33 pF  47 pF
@@ -140,7 +146,7 @@ The output stage sinks through ten NMOS units driven by the second stage,
 but sources only what its five PTAT source units carry, about five times
 I0, which is least at ss_cold. A DC load on vref must stay within the
 limits in the table below, which hold VREF within 1 mV of its unloaded
-value (load bench, run L1). Each load is held for 60 us in one transient
+value (load bench, run L1, five leaves). Each load is held for 60 us in one transient
 from the settled state, in steps of 50 nA when sourcing and 5 uA when
 sinking. Beyond the source limit VREF falls away.
 
@@ -160,7 +166,7 @@ cost supply current in the source units, is not offered.
 ---------
 
 The output noise at the vref pin was taken by ``.noise`` with five leaves
-extracted, at a DC operating point held to the settled supply ramp. The
+extracted (the test multiplexer, which holds no resistor, on its schematic), at a DC operating point held to the settled supply ramp. The
 kit's res_xhigh_po body is a B source with no noise of its own, so the bench
 adds a noise current of 4kT/R across each body of the core and of the
 buffer's Rz. The figures are listed in the table below (run N3).
@@ -182,28 +188,35 @@ in a scratch copy (run N3R).
 
 ``make mismatch-300`` runs the mismatch bench at tt with 300 fixed seeds,
 ten times the 30 that CI runs, each a ramp transient from zero. The results
-with five leaves extracted (run M3) and with only the core extracted (run
-M2) are listed in the table below.
+with the six leaves extracted (run M5), with five leaves extracted (run M3)
+and with only the core extracted (run M2) are listed in the table below.
 
-=======================  ====================  ====================
-Quantity                 M3, extracted         M2, extracted core
-=======================  ====================  ====================
-Samples                  300                   300
-Voided or failed         0                     0
-Mean VREF                1209.47 mV            1209.40 mV
-Sigma of VREF            6.58 mV               6.49 mV
-Lowest and highest VREF  1187.12, 1227.15 mV   1193.30, 1228.46 mV
-=======================  ====================  ====================
+=======================  ====================  ====================  ====================
+Quantity                 M5, extracted         M3, five leaves       M2, extracted core
+=======================  ====================  ====================  ====================
+Samples                  300                   300                   300
+Voided or failed         0                     0                     0
+Mean VREF                1208.45 mV            1209.47 mV            1209.40 mV
+Sigma of VREF            6.56 mV               6.58 mV               6.49 mV
+Lowest and highest VREF  1191.15, 1228.35 mV   1187.12, 1227.15 mV   1193.30, 1228.46 mV
+=======================  ====================  ====================  ====================
 
-The sigma meets the specification's 12 mV. The 30 seeds that CI runs read
-8.87 mV in run S3 and 7.08 mV in run S2.
+The sigma meets the specification's 12 mV. CI's 30 seeds are the first 30
+of these 300, and they read 6.75 mV in run S4. The other nine sets of 30 in
+run M5 read from 5.67 to 7.01 mV, so a 30-seed sigma spreads by about 1 mV
+either way about the 300-seed figure. The seeds draw the devices in netlist
+order, so a leaf that gains or loses devices gives every later device other
+draws. The first 30 seeds read 8.87 mV with the earlier start-up (run M4,
+the same 300 seeds with six leaves extracted before the start-up changed,
+6.58 mV over 300).
 
 3.6 Crossings
 -------------
 
 The shortest bench of each block was run once at ten crossings of process,
 supply, temperature and passives outside the three sign-off corners, the
-skewed sf and fs corners among them (run X3, five leaves extracted). Every
+skewed sf and fs corners among them (run X3, five leaves, before the
+start-up of section 4.1 and the drawn test multiplexer; not run again). Every
 row holds at every crossing except the stretch row on the test-mode shift,
 which reads 0.93 to 1.87 mV as at the sign-off corners. The slowest
 start-up is 60.9 us at ss, 3.0 V and -40 C with high passives, and the
@@ -221,31 +234,39 @@ sf.
 
 The zero-current state of the core is a valid solution. The start-up copies
 the core current through its own vpc cascode into a sense diode, and while
-no current arrives its injectors, copies of the kick diode, pull vpg and
-vpc down. The kick is set by a weak pull-up whose gate is on vnc, so it is
-strong only while the core is off, and the release waits until the sense
-reads the current that the core's NMOS pair carries. Once the core runs,
-the start-up draws 47 nA at tt.
+no current arrives its injectors, copies of the kick diode, pull vpg, vpc
+and vnc down. The kick is set by a weak pull-up whose gate is on vnc, so it
+is strong only while the core is off, and the release, sixteen copies of
+the sense diode, takes the kick away once the sense reads a sixteenth of the
+pull-up's current. Five injectors on vpg and four on vpc pull no further
+than it takes to open the core's mirror and cascodes, and the core's own
+loop finishes the pull, so vpg passes its settled value by 20 mV at most.
+The injector on vnc holds vnc low until the release, because a ramp couples
+vnc up through the pull-up's gates. Once the core runs, the start-up draws
+47 nA at tt.
 
-The start-up time and the highest VREF on the way are listed in the table
-below (run S3). The dead start begins with the supplies up, vpg and vpc at
-vdda and vng at 0 V.
+The time to 1 % of the final value and the overshoot above it are listed in
+the table below (run S4, extracted). The dead start begins with the supplies
+up, vpg and vpc at vdda and vng at 0 V. Both overshoots are held to 120 mV
+by project rows.
 
-========  ===============  ===============  ===============  ===============
-Corner    Ramp start-up    Ramp peak        Dead start       Dead-start peak
-========  ===============  ===============  ===============  ===============
-tt        36.1 us          1209.0 mV        34.8 us          1489.8 mV
-ss_cold   60.9 us          1207.2 mV        39.0 us          1374.5 mV
-ff_hot    36.0 us          1206.0 mV        27.9 us          1372.5 mV
-========  ===============  ===============  ===============  ===============
+========  ================  ================  ================  ================
+Corner    Ramp, time to 1 %  Ramp overshoot   Dead, time to 1 %  Dead overshoot
+========  ================  ================  ================  ================
+tt        56.5 us           0.16 mV           25.3 us           52.9 mV
+ss_cold   58.2 us           0.12 mV           32.7 us           67.7 mV
+ff_hot    54.6 us           0.00 mV           37.0 us           0.00 mV
+========  ================  ================  ================  ================
 
-At 3.6 V and -40 C the injectors run about twice as strong as at 3.0 V, and
-VREF overshoots before it settles, to 1309 mV on a ramp and 1682 mV from a
-dead start at ff with low passives (run X3). With only the core extracted
-the dead start's peak was 1511 mV (run X2), so drawing the start-up,
-cascode bias, buffer and sinks raised it by 171 mV there. At 3.0 V the
-ramp's peak is the final value. Loads on vref must stand 1.69 V during
-start-up.
+The peaks are marked on the start-up curves of section 7. What remains of
+the dead-start overshoot is the buffer recovering from its slew. At ff,
+3.6 V and -40 C, which is no sign-off corner, the pull is about three times
+stronger against the core's current, and a scratch run with the test
+multiplexer on its schematic read 256.6 mV from a dead start and 57.7 mV on
+the ramp, against 483.6 mV and 106.9 mV before the change (run U1). Loads
+on vref must therefore stand 1.47 V during start-up. The earlier start-up
+reached 36.1 us on the ramp at tt, and from a dead start overshot by
+280.7 mV at tt and 167.3 mV at ss_cold (run S3, five leaves).
 
 4.2 Bias outputs
 ----------------
@@ -269,8 +290,8 @@ VBE, 17.9 mV at 27 C, and the tester adds that term at the die temperature.
 In current mode the replica is steered to the pin, and the reading is I0
 itself. No replica is switched on or off, so no device on vpg or vpc forms
 or loses its channel on a mode change. The VREF_RAW gate is driven by
-current-starved inverters, which open it slowly and close it in 6 to 14 us
-(run S3), so its channel charge leaves into the pin and not onto the
+current-starved inverters, which open it slowly and close it in 9.6 to
+20.6 us (run S4), so its channel charge leaves into the pin and not onto the
 1.2 Mohm VREF_RAW node.
 
 The modes and the tester's duties are listed in the table below. The top
@@ -299,21 +320,22 @@ mode 0 through a relay, to VREF as read on the vref pin within 4 mV, for
 20 us, released at most 30 us before the decoding edge of the mode 2
 frame. After the frame that leaves mode 2, the tester leaves the pin alone
 and sends no mode other than 0 for 50 us, because the closing gate still
-conducts. With these rules VREF stays within 0.43 % of its settled value
+conducts. With these rules VREF stays within 0.5 % of its settled value
 from each decoding edge, and from the reset, to the next reading, on
-entering and leaving every mode at every corner (run S3).
+entering and leaving every mode at every corner, and 0.47 % at ss_cold (run
+S4).
 
 Leakage on the test pin, from the tester or the board, moves each reading.
 The leakage of either sign that takes each readback from its value without
 leakage to the specification's row is listed in the table below (leakage
-bench, run S3). VREF_RAW, at 1.2 to 1.6 Mohm, sets the tightest budget.
+bench, run S4). VREF_RAW, at 1.2 to 1.6 Mohm, sets the tightest budget.
 
 ========  =====================  =====================  =====================
 Corner    VREF_RAW, 3 mV         VBE, 3 mV              I0, 3 %
 ========  =====================  =====================  =====================
-tt        1.38 nA                23.3 nA                6.60 nA
-ss_cold   0.69 nA                17.3 nA                3.34 nA
-ff_hot    2.57 nA                31.6 nA                14.0 nA
+tt        1.38 nA                23.3 nA                6.58 nA
+ss_cold   0.58 nA                17.3 nA                3.32 nA
+ff_hot    2.57 nA                31.6 nA                13.9 nA
 ========  =====================  =====================  =====================
 
 A pin and tester that together leak less than 0.5 nA keep every readback
@@ -326,12 +348,14 @@ Each level shifter is pulled weakly to its off side from a local bias in the
 vdda domain, so the test pin stays open when vddl is absent, late or lost.
 The local bias runs at 8 nA and is within 1 % of its final value 0.24 ms
 after the start of a 10 us supply ramp at ss_cold (run B1), so a test mode
-is entered no earlier than 0.5 ms after power-up. In run S3 the largest
-gate drive was 0.22 V with vddl 1 ms late,
-and 0.29 V over the crossings (run X3), against the 0.5 V project limit.
-VREF moved by less than 0.001 mV while vddl was lost for 1 ms, recovered
-within 51.4 us of a brown-out to 1.0 V, and settled 7.9 ms into a 10 ms
-supply ramp. With vddl lost in mode 2 the VREF_RAW gate opens within
+is entered no earlier than 0.5 ms after power-up. Until the local bias
+reaches the pulls, about 100 us after a ramp, the closing gates are held
+low by their presets alone. In run S4 the largest gate drive with vddl 1 ms
+late was 0.38 V at tt, 0.30 V at ss_cold and 0.46 V at ff_hot, against the
+0.5 V project limit, and it is set by the drawn test multiplexer's coupling
+(the schematic read 0.24 V at tt). VREF moved by less than 0.01 mV while
+vddl was lost for 1 ms, recovered within 52.2 us of a brown-out to 1.0 V,
+and settled 7.9 ms into a 10 ms supply ramp. With vddl lost in mode 2 the VREF_RAW gate opens within
 20 us. With vddl lost in mode 1 or 3, the weak pulls open the VBE or current
 gate within 0.3 ms at ss_cold.
 
@@ -409,7 +433,7 @@ without a clock.
 ------------------
 
 The stock OpenROAD flow takes the controller to a routed layout on
-sky130hd (run S3, flow bench). It has 133 cells, 50 of them tap cells and 33
+sky130hd (run S4, flow bench). It has 133 cells, 50 of them tap cells and 33
 flip-flops among the rest, in 1,277.5 um2 of cells on a 67.8 by 67.8 um die.
 The four trim flip-flops are removed by synthesis, as nothing reads them
 yet. With a 5 % derate and each Liberty loaded alone, the worst slacks are
@@ -485,52 +509,52 @@ from the 50 % and 1 % times of the 10 us ramp.
 6.3 Parameters and agreement
 ----------------------------
 
-The parameters at each corner are listed in the table below (run S3, model
+The parameters at each corner are listed in the table below (run S4, model
 bench). The tt set is the model's default, written into
-``rtl/pufref_model_tt.svh`` by ``rtl/make_model_defaults.py`` from run MD1.
+``rtl/pufref_model_tt.svh`` by ``rtl/make_model_defaults.py`` from run MD2.
 The sinks agree to the digits shown at each corner, so sink 0 is shown.
 
 ================  =============  =============  =============  ======
 Parameter         tt             ss_cold        ff_hot         Unit
 ================  =============  =============  =============  ======
 VFIT              3.3            3.0            3.6            V
-VREF_A            1.150421       1.155475       1.145852       V
-VREF_B            1.952509e-04   1.787223e-04   2.094288e-04   V/K
-VREF_C            -1.903055e-04  -1.712132e-04  -2.070122e-04  V/K
-SUPPLY_GAIN       2.4267e-03     2.6650e-03     2.3350e-03     V/V
-SUPPLY_ZERO_HZ    877            620            1538           Hz
-SUPPLY_POLE_HZ    17370          11523          28118          Hz
-START_SUPPLY      2.283          2.374          2.235          V
-START_DELAY_US    15.69          22.95          11.60          us
-START_TAU_US      2.93           6.52           3.96           us
-VBE_A             1.131243       1.135173       1.127435       V
-VBE_B             -1.625364e-03  -1.636982e-03  -1.614448e-03  V/K
-VBE_C             -2.592735e-04  -2.433554e-04  -2.745936e-04  V/K
-VREF_RAW_A        1.150835       1.155854       1.146204       V
-VREF_RAW_B        1.937944e-04   1.772962e-04   2.082606e-04   V/K
-VREF_RAW_C        -1.890901e-04  -1.700154e-04  -2.060568e-04  V/K
-IREF_27C          251.63         218.67         296.15         nA
-IREF_TC1          -2.4634e-03    -2.6117e-03    -2.3159e-03    1/K
-IREF_TC2          2.4921e-06     2.4815e-06     2.5011e-06     1/K2
-IBIAS_27C         1.006891       0.875002       1.184996       uA
-IBIAS_TC1         -2.4626e-03    -2.6112e-03    -2.3155e-03    1/K
-IBIAS_TC2         2.4789e-06     2.4719e-06     2.4908e-06     1/K2
+VREF_A            1.149564       1.156582       1.143775       V
+VREF_B            1.978305e-04   1.747756e-04   2.160767e-04   V/K
+VREF_C            -1.936816e-04  -1.689308e-04  -2.140658e-04  V/K
+SUPPLY_GAIN       2.3817e-03     2.6050e-03     2.2900e-03     V/V
+SUPPLY_ZERO_HZ    884            622            1562           Hz
+SUPPLY_POLE_HZ    17341          11475          28348          Hz
+START_SUPPLY      2.282          2.374          2.234          V
+START_DELAY_US    20.22          29.15          17.11          us
+START_TAU_US      6.38           4.58           6.80           us
+VBE_A             1.131168       1.135095       1.127353       V
+VBE_B             -1.625126e-03  -1.636731e-03  -1.614187e-03  V/K
+VBE_C             -2.595325e-04  -2.436254e-04  -2.748791e-04  V/K
+VREF_RAW_A        1.149843       1.156808       1.144107       V
+VREF_RAW_B        1.968200e-04   1.738593e-04   2.149722e-04   V/K
+VREF_RAW_C        -1.928547e-04  -1.681769e-04  -2.131658e-04  V/K
+IREF_27C          251.60         218.64         296.10         nA
+IREF_TC1          -2.4624e-03    -2.6087e-03    -2.3184e-03    1/K
+IREF_TC2          2.4925e-06     2.4614e-06     2.5389e-06     1/K2
+IBIAS_27C         1.006746       0.874885       1.184826       uA
+IBIAS_TC1         -2.4615e-03    -2.6086e-03    -2.3154e-03    1/K
+IBIAS_TC2         2.4790e-06     2.4569e-06     2.5032e-06     1/K2
 ================  =============  =============  =============  ======
 
 The model's agreement with the extracted circuit is listed in the table
-below (run S3). The VREF error is the largest of the 34 points from -40 to
+below (run S4). The VREF error is the largest of the 34 points from -40 to
 125 C, and the other figures are at the corner's own temperature.
 
 ==========================  ==========  ==========  ==========  ===========
 Figure                      tt          ss_cold     ff_hot      Limit
 ==========================  ==========  ==========  ==========  ===========
-VREF error, 34 points       0.361 mV    0.403 mV    0.323 mV    2 mV
-TC, model                   11.50       9.73        13.89       ppm/C
-TC error                    0.10        0.23        0.01        ppm/C
-Start-up error              -0.001      0.021       0.010       us
-PSRR error at 1 kHz         -0.003      -0.007      -0.004      dB
-PSRR error at 100 kHz       -0.005      -0.006      -0.011      dB
-Sink error over the sweep   0.022 %     0.024 %     0.021 %     1 %
+VREF error, 34 points       0.281 mV    0.306 mV    0.249 mV    2 mV
+TC, model                   12.11       9.55        14.60       ppm/C
+TC error                    0.06        0.12        0.01        ppm/C
+Start-up error              0.020       0.014       0.009       us
+PSRR error at 1 kHz         -0.008      -0.004      -0.007      dB
+PSRR error at 100 kHz       -0.009      -0.005      -0.015      dB
+Sink error over the sweep   0.016 %     0.014 %     0.013 %     1 %
 ==========================  ==========  ==========  ==========  ===========
 
 The model has no start-up overshoot, so it does not show the peaks of
@@ -540,7 +564,8 @@ section 4.1.
 ================
 
 The curves below were drawn by ``doc/make_plots.py`` from the run folders of
-run S3, with five leaves extracted.
+run S4, with the six leaves extracted. The start-up curves mark each
+corner's peak.
 
 .. image:: vref_temperature.png
 
@@ -564,11 +589,11 @@ surround the pnp array and the NMOS pair. The picture is drawn by
 
 The core takes 192.4 by 71.1 um (13,686 um2). It has no DRC error in
 KLayout or Magic and matches its schematic in LVS. Its unbuffered reference,
-with the other leaves on the schematic, reads 1209.0 mV at tt, 1207.2 mV
-at ss_cold and 1206.0 mV at ff_hot (run S3, core bench).
+with the other leaves on the schematic, reads 1208.9 mV at tt, 1207.1 mV
+at ss_cold and 1205.7 mV at ff_hot (run S4, core bench).
 
-The start-up, cascode bias, buffer and sinks are drawn below, from left to
-right at one scale, by the same script from the GDS files of ``make
+The start-up, cascode bias, buffer, sinks and test multiplexer are drawn
+below, from left to right at one scale, by the same script from the GDS files of ``make
 layout``. Each is drawn from the kit's device generators by its own Magic
 script, with its wells tied inside, one substrate tie on vss and every port
 labelled on metal3 or metal2 at its left edge. The sinks' 16 units and their
@@ -584,27 +609,49 @@ start-up folds its PMOS stacks into three columns of eight rows, the
 beside the kick diode. The cascode bias stacks its vng source, a copy of
 the core's mirror unit, over the vpc diodes.
 
+The test multiplexer has one column for each channel, VBE, VREF_RAW and
+current. The part of the level shifter that the three channels share
+(input inverter in a vddl well of its own, input pair, latch and pulls) is
+one drawing placed three times, and the interlocks, the presets and the
+VREF_RAW channel's slow driver are drawn for each channel as the schematic
+has them. Its PMOS well runs across the top with the local bias, the slow
+driver, the latches, the pull-ups and the I0 replica in rows, the replica
+in the core's orientation and at the top, away from every switching net.
+The NMOS band runs along the bottom with the presets and reservoirs over it,
+each MIM with its metal3 bottom plate on vss or vdda. The transmission
+gates stand at the left edge, the side that faces the reference, with the
+VREF_RAW lane outermost. VREF_RAW enters on one metal2 line 6.1 um long
+between vss lines on both sides, and no track reaches that lane. The three
+nets that close the gates run as the lowest tracks, clear of every net that
+rises with vdda, because nothing but their presets holds them until the
+local bias is up (``doc/failures.rst``, section 12.6). The VBE replica pnp
+is drawn like Q3 in the bottom-left corner, its emitter 4.95 um from the
+left and bottom edges. Its distance to Q3 is set when the top cell places
+the leaf, and is not known yet. The vbe port is a labelled metal3 pin of
+its own, because the VBE channel reads the replica.
+
 .. image:: leaves_layout.png
 
 Each leaf has no DRC error in KLayout or Magic, matches its schematic in
 LVS, and meets its own row in its configuration, where it is extracted and
 the other leaves are on the schematic. Their sizes, areas and rows are
-listed in the table below (run S3).
+listed in the table below (run S4, areas as signoff gives them).
 
 ==============  ================  ========  =======  ===========================  ========  ========  ========
 Leaf            Size              Area      Budget   Row                          tt        ss_cold   ff_hot
 ==============  ================  ========  =======  ===========================  ========  ========  ========
-pufref_startup  69.3 x 33.1 um    2,295     4,000    start-up, at most 100 us     33.4      44.7      29.8
-pufref_cbias    25.3 x 55.7 um    1,408     3,000    start-up, at most 100 us     30.1      53.7      38.0
+pufref_startup  69.3 x 30.9 um    2,160     4,000    start-up, at most 100 us     51.2      50.9      51.3
+pufref_cbias    25.3 x 55.7 um    1,408     3,000    start-up, at most 100 us     50.6      49.6      51.0
 pufref_buffer   95.4 x 61.0 um    5,816     7,000    phase margin, at least 55    74.2      79.9      68.8
 pufref_sinks    84.4 x 25.7 um    2,170     4,000    compliance, at most 2 %      0.49      0.81      0.38
+pufref_testmux  85.9 x 45.0 um    3,863     5,000    VREF_RAW readback, 3 mV      1.40      1.90      0.96
 ==============  ================  ========  =======  ===========================  ========  ========  ========
 
 Areas are in um2, start-up times in us, phase margins in degrees and the
-sinks' largest change over 0.5 to 2.5 V in %. The cascode bias's
-configuration also holds its dead start to 80 us, which reads 28.8, 35.1
-and 18.9 us. The test multiplexer is not drawn yet, so the five drawn
-leaves take 25,374 um2 without the top assembly.
+sinks' largest change over 0.5 to 2.5 V in %, readback errors in mV. The
+cascode bias's configuration also holds its dead start to 80 us, which
+reads 33.7, 35.7 and 37.0 us. The six drawn leaves take 29,103 um2 without
+the reference assembly and the top.
 
 9 Verification status
 =====================
@@ -614,25 +661,39 @@ The runs named in this datasheet are listed in the table below.
 ====  ========================================================================  ==============
 Run   Command                                                                   Netlist
 ====  ========================================================================  ==============
-S3    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted
+S4    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted
+      HOME, at commit 011c934, 289 s wall on 8 cores
+M5    ``signoff sim signoff/pufref.toml mismatch --corner tt --samples 300``    extracted
+      with -j 6 and the sample list of ``make mismatch-300``, at commit
+      011c934
+MD2   ``make model-defaults`` at commit 011c934, the same circuits as S4        extracted
+M4    as M5, at commit 36ce0a8, before the start-up of section 4.1              extracted
+U1    the dead and startup benches at ff, 3.6 V, -40 C with low passives, a     five leaves
+      scratch configuration with the test multiplexer on its schematic, at
+      commit 33e8a50 and before it
+K2a,  the loop-gain bench at tt in scratch copies at commit b0f90bd: the        extracted,
+K2b   buffer's configuration handed the whole circuit's lists, under the       buffer
+      whole circuit's view name (K2a) and under its own (K2b)
+K3    the noise bench at tt in a scratch copy at commit b0f90bd, with the       five leaves
+      buffer view's body-noise list relabelled as the whole circuit's
+S3    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   five leaves
       HOME, at commit db3b0bc, 226 s wall on 8 cores
-T1    ``make tc-spread`` at commit 3b79b18                                      extracted
-L1    ``signoff sim signoff/pufref.toml load --corner tt,ss_cold,ff_hot`` at    extracted
+T1    ``make tc-spread`` at commit 3b79b18                                      five leaves
+L1    ``signoff sim signoff/pufref.toml load --corner tt,ss_cold,ff_hot`` at    five leaves
       commit 8fed93d
-N3    ``signoff sim signoff/pufref.toml noise --corner tt,ss_cold,ff_hot`` at   extracted
+N3    ``signoff sim signoff/pufref.toml noise --corner tt,ss_cold,ff_hot`` at   five leaves
       commit 3b79b18
-N3R   the noise bench with ngspice's per-device noise summaries, a scratch      extracted
+N3R   the noise bench with ngspice's per-device noise summaries, a scratch      five leaves
       copy at commit 3b79b18, tt
-P2    ``signoff sim signoff/pufref.toml pm --corner tt,ss_cold,ff_hot --at      extracted
+P2    ``signoff sim signoff/pufref.toml pm --corner tt,ss_cold,ff_hot --at      five leaves
       cload=1p,5p,10p,15p,21p,22p,27p,33p,47p`` at commit d9f50ce
-X3    the command of ``make crossings`` with -j 8, in the clean clone of S3     extracted
+X3    the command of ``make crossings`` with -j 8, in the clean clone of S3     five leaves
       after its builds, at commit db3b0bc
 K1    the core deck with the sinks removed, a scratch copy made with the        extracted core
       netlists of commit ff0e9ef, at tt, ss_cold and ff_hot
 S2    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted core
       HOME, at commit 8bc0671
-MD1   ``make model-defaults`` at commit 6bb53ad, the same circuits as S3        extracted
-M3    the command of ``make mismatch-300`` with -j 8, and its sample list,      extracted
+M3    the command of ``make mismatch-300`` with -j 8, and its sample list,      five leaves
       in a clean clone at commit 6bb53ad after its ``make test``
 M2    ``make mismatch-300`` at commit 8bc0671                                   extracted core
 X2    ``make crossings`` at commit 8bc0671                                      extracted core
@@ -640,15 +701,19 @@ B1    the idd bench extended to 1 ms with the local bias saved, a scratch       
       copy at commit 8bc0671, ss_cold
 ====  ========================================================================  ==============
 
-Run S3 ended in SIGNOFF PASS for each of the five drawn leaves and for the
+Run S4 ended in SIGNOFF PASS for each of the six drawn leaves and for the
 whole circuit with those leaves extracted. Every binding row of the
 specification is met at each of its corners, and so are the model's
 agreement, the controller's logic bench, reset test, flow and slack, each
-leaf's own row, and the project rows on power sequencing, start-up margin,
-the dead start of the drawn cascode bias, the supply sweep, the mode changes
-and the test pin's leakage. The planted faults in the start-up (drawing and
-schematic alike), the core's layout, the sinks' layout (caught by LVS), the
+leaf's own row, and the project rows on start-up overshoot, power
+sequencing, start-up margin, the dead start of the drawn cascode bias, the
+supply sweep, the mode changes and the test pin's leakage. The planted
+faults in the start-up (drawing and schematic alike), the core's layout,
+the sinks' layout, the test multiplexer's layout (each caught by LVS), the
 sinks' units (a figure of the model) and the controller are each caught.
 The stretch row on the test-mode shift is unmet and listed in
-``signoff/pending``. The load and noise benches hold no row, so S3 does not
-run them, and runs L1 and N3 give their figures.
+``signoff/pending`` with the reference assembly, the top and the macro,
+which are not built yet. The load and noise benches hold no row, so S4 does
+not run them, and runs L1 and N3 give their figures with five leaves. The
+crossings, the TC spread and the load range were not run again with the
+six leaves and the new start-up.

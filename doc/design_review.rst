@@ -559,7 +559,20 @@ in the table below.
      - Severity
      - Fix or reason for none
      - Covered by
-@E1@
+   * - E1
+     - From a dead start the kick pulled vpg to 1.69 V against a settled
+       1.85 V for 7 to 8 us, VREF_RAW peaked at 1.74 V, and VREF overshot by
+       281 mV at tt and by up to 475 mV at ff, 3.6 V, -40 C
+     - serious
+     - Project rows hold both overshoots to 120 mV at the three corners.
+       The start-up pulls with five injectors on vpg and four on vpc, holds
+       vnc low until its 1:16 release, and lets the core's loop finish the
+       pull, so vpg passes its settled value by 20 mV at most. Three earlier
+       attempts are in the failures note, section 12.4. At ff, 3.6 V,
+       -40 C, no sign-off corner, the dead start still overshoots by
+       257 mV (run U1), stated in the datasheet
+     - startup_overshoot and dead_overshoot rows in S4 (0.16 and 67.7 mV at
+       worst); start-up plot with the peaks marked
    * - E2
      - The README called every whole-circuit row extracted, while the test
        multiplexer was still its schematic and the routes between leaves
@@ -651,10 +664,12 @@ its transient unable to start. All three were scratch copies run through
 11 Findings left open
 =====================
 
-Only C9 is open. The stretch row on the test-mode shift is printed unmet,
-with the three attempts of the failures note, section 9. Every other
-finding is covered by a row of run S2 or S3, by the scratch run K1, or by
-the runs of ``make crossings``, ``make mismatch-300``, ``make tc-spread``
-and the load bench, which CI does not make. Sections 1 to 6 name S2, the
-CI run with only the core drawn, and sections 7 and 8 name S3, with five
-leaves drawn.
+C9 is open. The stretch row on the test-mode shift is printed unmet, with
+the three attempts of the failures note, section 9. E5 is left as
+documented. H2, H4 and H5 come with the reference assembly, the top and
+the macro. Every other finding is covered by a row of run S2, S3 or S4, by
+the scratch runs K1, K2a, K2b and K3, or by the runs of ``make crossings``,
+``make mismatch-300``, ``make tc-spread`` and the load bench, which CI does
+not make. Sections 1 to 6 name S2, the CI run with only the core drawn,
+sections 7 and 8 name S3, with five leaves drawn, and sections 9 and 10
+name S4, with the six leaves drawn.

@@ -684,8 +684,9 @@ the pull-up for tens of microseconds. vpg now passes its settled value by
 20 mV at most, and vpc stays within 0.3 V of its own while the kick is
 high. The sense stack and the pull-up are unchanged, so the start-up still
 draws 47 nA at tt. What remains of the dead-start overshoot is the buffer
-recovering from its slew. The dead start reads 53.7 mV at tt and 67.7 mV at
-ss_cold, and 256.6 mV at ff, 3.6 V and -40 C, which is no sign-off corner.
+recovering from its slew. The dead start reads 52.9 mV at tt and 67.7 mV at
+ss_cold (run S4), and 256.6 mV at ff, 3.6 V and -40 C, which is no sign-off
+corner.
 The ramp start-up became slower at tt, 56.5 us against 36.1 us.
 
 When the planted fault was applied to the redrawn script, an injector gate
@@ -730,6 +731,6 @@ ff_hot on en_iref, which had come to lie beside en_vref_n, since with vddl
 absent the input inverters do not hold the gates either. The three closing
 gates en_vref, en_vbe and en_iref now run as the three lowest tracks side by
 side, under lat_vref, and the largest gate drive with vddl late reads
-0.38 V at tt, 0.46 V at ff_hot and 0.30 V at ss_cold in scratch runs. The
+0.38 V at tt, 0.46 V at ff_hot and 0.30 V at ss_cold (run S4). The
 same three as the highest tracks, which shortens their drops across the
 well, read 0.52 V at ff_hot.

@@ -19,6 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "pufref" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TITLE_SIZE = 10
+WINDOW_US  = 120
 
 
 def columns(path):
@@ -41,15 +42,16 @@ def vref_temperature():
 
 def start_panel(axis, bench, title):
     """VREF of each corner against time, its peak marked and labelled."""
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         data = columns(RUNS / bench / corner / f"{bench}.csv")
         time_us, vref = data[0] * 1e6, data[1]
-        peak = int(np.argmax(vref))
-        line, = axis.plot(time_us, vref, label=corner)
+        shown = time_us <= WINDOW_US
+        peak = int(np.argmax(np.where(shown, vref, -np.inf)))
+        line, = axis.plot(time_us[shown], vref[shown], label=corner)
         axis.plot(time_us[peak], vref[peak], marker="v", color=line.get_color())
-        axis.annotate(f"{vref[peak] * 1e3:.0f} mV", (time_us[peak], vref[peak]),
-                      textcoords="offset points", xytext=(4, 4), fontsize=7,
-                      color=line.get_color())
+        axis.annotate(f"{corner} peak {vref[peak] * 1e3:.0f} mV", (WINDOW_US, 0.45 - 0.12 * index),
+                      ha="right", fontsize=7, color=line.get_color())
+    axis.set_xlim(0, WINDOW_US)
     axis.set_xlabel("Time (us)")
     axis.set_title(title, fontsize=TITLE_SIZE)
     axis.grid(True, alpha=0.3)
