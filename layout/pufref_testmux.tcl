@@ -284,26 +284,18 @@ hwire m1 [expr {[lindex $cx 0] - 9.98}] [expr {[lindex $cx 2] + 9.98}] [expr {$y
 # switches beside the input pair.
 
 lassign $cx c0 c1 c2
-# en_vref side
-place $p_long $c0 $y_sa
-place $p_long $c1 $y_sa
-set x_upsw [expr {$c2 - 8.5}]
-place $p_switch $x_upsw $y_sa
-hwire m1 $ring_l [expr {$c0 - 10.145}] $y_sa 0.115
-hwire m1 [expr {$c0 + 10.145}] [expr {$c1 - 10.145}] $y_sa 0.115
-hwire m1 [expr {$c1 + 10.145}] [expr {$x_upsw - 0.645}] $y_sa 0.115
-drop en_vref    [expr {$x_upsw + 0.645}] $y_sa
-drop lat_vref_n $x_upsw [expr {$y_sa - 0.53}]
-# en_vref_n side
-place $p_long $c0 $y_sb
-place $p_long $c1 $y_sb
-set x_upswb [expr {$c2 - 5.0}]
-place $p_switch $x_upswb $y_sb
-hwire m1 $ring_l [expr {$c0 - 10.145}] $y_sb 0.115
-hwire m1 [expr {$c0 + 10.145}] [expr {$c1 - 10.145}] $y_sb 0.115
-hwire m1 [expr {$c1 + 10.145}] [expr {$x_upswb - 0.645}] $y_sb 0.115
-drop en_vref_n [expr {$x_upswb + 0.645}] $y_sb
-drop lat_vref  $x_upswb [expr {$y_sb - 0.53}]
+# en_vref side in the lower row, en_vref_n side in the upper
+foreach {y x_sw out ctl} [list $y_sa [expr {$c2 - 8.5}] en_vref lat_vref_n \
+                              $y_sb [expr {$c2 - 5.0}] en_vref_n lat_vref] {
+    place $p_long $c0 $y
+    place $p_long $c1 $y
+    place $p_switch $x_sw $y
+    hwire m1 $ring_l [expr {$c0 - 10.145}] $y 0.115
+    hwire m1 [expr {$c0 + 10.145}] [expr {$c1 - 10.145}] $y 0.115
+    hwire m1 [expr {$c1 + 10.145}] [expr {$x_sw - 0.645}] $y 0.115
+    drop $out [expr {$x_sw + 0.645}] $y
+    drop $ctl $x_sw [expr {$y - 0.53}]
+}
 
 # sinks: ref_dn under the VREF_RAW column, refb_dn under the current column,
 # their top straps on the vnm line of the pull-downs
