@@ -2,35 +2,9 @@
 # ============================================================================
 # make_lists.py  Writes the generated lists of one configuration's view
 # ============================================================================
-"""Write build/lists/VIEW/, the device and node lists that the benches of
-one sign-off configuration use, from that configuration's own extraction.
-
-Run from the project root after `signoff extract signoff/VIEW.toml`:
+"""Write build/lists/VIEW/ for one sign-off configuration from its own
+extraction. Run from the project root after `signoff extract`:
     python3 bench/make_lists.py signoff/VIEW.toml
-
-The view is the configuration's name. Its drawn cells (those with a layout
-key) are read from build/extracted/CELL.spice, every other leaf from its
-schematic in circuit/. Three files are written:
-
-lists.inc
-    The .control lines that set the view's name and the name lists, which
-    the configuration's [spice] include hands to every run. The hand-written
-    bench includes (restore_top.inc, probe_save.inc and the others) loop
-    over them. restore_top, restore_loop and restore_core hold every
-    res_xhigh_po body under xdut of pufref, xdut of pufref_reference and
-    xcore, whose tc1 and tc2 ngspice drops. probe_branch holds the R1-side
-    NMOS of the core (gate on nb, a terminal on r1t), and probe_LEAF the MOS
-    devices of each leaf with a drain or source on vdda.
-body_noise.inc
-    One noise resistor for each body under xdut of pufref, shorted by a 0 V
-    source whose current a unity F source copies across the body, since the
-    body's B source makes no noise. Its .control lines stop a run of any
-    other view.
-body_noise_set.inc
-    The .control lines that give each noise resistor its body's resistance
-    from the kit's sheet resistance and geometry, with the restored TC. The
-    voltage coefficients are left out, because no body carries more than a
-    few tens of millivolts.
 """
 
 import argparse
@@ -297,6 +271,13 @@ def view_guard(view, file_name):
             ".endc"]
 
 
+# lists.inc holds .control lines that set the name lists, which the
+# configuration's [spice] include hands to every run and the bench includes
+# loop over. body_noise.inc gives each body a noise resistor shorted by a
+# 0 V source, whose current a unity F source copies across the body, since
+# the body's B source makes no noise; body_noise_set.inc sizes them from the
+# kit's sheet resistance with the restored TC, leaving out the voltage
+# coefficients, as no body carries more than a few tens of millivolts.
 def write_view(view, netlists, out_dir):
     source = ", ".join(str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
                        for path in netlists) or "the schematics alone"
