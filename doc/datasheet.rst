@@ -663,6 +663,9 @@ Run   Command                                                                   
 ====  ========================================================================  ==============
 S4    ``.ci/run``, which runs ``make test``, from a clean clone with an empty   extracted
       HOME, at commit 011c934, 289 s wall on 8 cores
+S5    the same at commit 94f419a, after the model defaults of MD2 and          extracted
+      changes to scripts that left every GDS as it was, 278 s wall; its
+      figures equal S4's in every configuration
 M5    ``signoff sim signoff/pufref.toml mismatch --corner tt --samples 300``    extracted
       with -j 6 and the sample list of ``make mismatch-300``, at commit
       011c934
