@@ -28,7 +28,8 @@ RESTORE_ROOTS = {
     "restore_loop": ("xdut", "pufref_reference"),
     "restore_core": ("xcore", "pufref_core"),
 }
-NOISE_ROOT = ("xdut", "pufref")
+# the noise bench's bodies are those restored under xdut of pufref
+NOISE_LIST = "restore_top"
 CORE = "pufref_core"
 CORE_PATH = "xdut.xreference.xcore"
 SUPPLY_LEAVES = [("xdut.xreference.xcore",    "pufref_core"),
@@ -219,9 +220,8 @@ def mos_name(path, device, master):
 # Lists of a view
 # ----------------------------------------------------------------------------
 
-def name_lists(netlists):
+def name_lists(subcircuits, netlists):
     """{list name: ngspice names} of a view."""
-    subcircuits = load_view(netlists)
     lists = {}
     for name, (path, master) in RESTORE_ROOTS.items():
         if master not in subcircuits:
@@ -244,17 +244,11 @@ def name_lists(netlists):
     return lists
 
 
-def noise_bodies(netlists):
-    """(instance path, (w, l)) of every body under the noise root."""
-    subcircuits = load_view(netlists)
+def noise_bodies(subcircuits, netlists, restored):
+    """(instance path, (w, l)) of every body that the noise list restores."""
     sizes = resistor_sizes(sorted((ROOT / "circuit").glob("*.sp")) + list(netlists))
-    path, master = NOISE_ROOT
-    bodies = []
-    for body in body_paths(subcircuits, path, master):
-        bodies.append((body[2:-len(BODY) - 1], sizes[owner(subcircuits, body, master)]))
-    if not bodies:
-        raise ListError("no resistor bodies found")
-    return bodies
+    master = RESTORE_ROOTS[NOISE_LIST][1]
+    return [(body[2:-len(BODY) - 1], sizes[owner(subcircuits, body, master)]) for body in restored]
 
 
 def view_guard(view, file_name):
@@ -284,7 +278,8 @@ def write_view(view, netlists, out_dir):
     header = f"written by bench/make_lists.py for the view {view}, do not edit"
     out_dir.mkdir(parents=True, exist_ok=True)
 
-    lists = name_lists(netlists)
+    subcircuits = load_view(netlists)
+    lists = name_lists(subcircuits, netlists)
     lines = [f"* lists.inc  {header}", f"* from {source}"] + view_guard(view, "lists.inc")[:-1]
     lines.append(f"set lists_view = {view}")
     for name, names in lists.items():
@@ -296,7 +291,7 @@ def write_view(view, netlists, out_dir):
     settings = [f"* body_noise_set.inc  {header}", f"* from {source}",
                 "* kit body: rs (l - 0.0592) / (w - 0.056 + 2 polycd), TC about 27 C",
                 "let body_tc = 1 + xhigh_tc1 * ($temp - 27) + 2.7e-6 * ($temp - 27)^2"]
-    bodies = noise_bodies(netlists)
+    bodies = noise_bodies(subcircuits, netlists, lists[NOISE_LIST])
     for index, (path, (width, length)) in enumerate(bodies):
         name = f"body{index}"
         narrow = 0.0672 * max(0.69 - width, 0)
