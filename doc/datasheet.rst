@@ -64,9 +64,9 @@ over the three corners unless the condition names one corner. signoff's own
 table marks these rows "met on the schematic", because the kit's select
 buffers are simulated from its transistor netlist and have no layout here.
 
-===============================  =======  =======  =======  ======  ==========================
+===============================  =======  =======  =======  ======  ==================================
 Parameter                        Min      Typ      Max      Unit    Condition
-===============================  =======  =======  =======  ======  ==========================
+===============================  =======  =======  =======  ======  ==================================
 VREF                             1205.7   1208.9   1208.9   mV      lowest at ff_hot
 Temperature coefficient                   12.0     50       ppm/C   box method, -40 to 125 C, tt
 TC over mismatch                          15.4     23.8     ppm/C   five leaves, 30 seeds, tt, run T1
@@ -79,7 +79,7 @@ Load sourced from vref           0.65     1.0      1.9      uA      VREF within 
 Load sunk into vref              40       80       135      uA      VREF within 1 mV
 Start-up to 1 %                  54.6     56.5     58.2     us      10 us supply ramp
 Start-up overshoot                        0.16     0.16     mV      10 us supply ramp
-Dead-start overshoot                      52.9     67.7     mV      from the zero-current state
+Dead-start overshoot                      52.9     67.7     mV      from the dead state of section 4.1
 Buffer phase margin              69.0     74.4     80.1     deg     10 pF on vref
 Bias sink current                0.573    1.007    1.972    uA      pin at 1.5 V
 Bias sink change                          0.49     0.82     %       pin 0.5 to 2.5 V
@@ -88,7 +88,7 @@ VREF_RAW readback error                   1.40     1.90     mV      1 Gohm and 5
 Replica readback error                    0.39     0.68     %       pin forced to 1.0 V
 VREF shift in test mode                   1.37     1.87     mV      stretch limit 0.5 mV, unmet
 VREF excursion on a mode change                    0.47     %       tester rules of section 4.3
-===============================  =======  =======  =======  ======  ==========================
+===============================  =======  =======  =======  ======  ==================================
 
 The TC over mismatch comes from ``make tc-spread`` (run T1, five leaves)
 and the load limits from the load bench (run L1, five leaves, section 3.3).
@@ -247,8 +247,9 @@ vnc up through the pull-up's gates. Once the core runs, the start-up draws
 
 The time to 1 % of the final value and the overshoot above it are listed in
 the table below (run S4, extracted). The dead start begins with the supplies
-up, vpg and vpc at vdda and vng at 0 V. Both overshoots are held to 120 mV
-by project rows.
+up, vpg and vpc at vdda, vng and the start-up's kick node at 0 V, and every
+other node at the operating point that these hold. Both overshoots are held
+to 120 mV by project rows.
 
 ========  ================  ================  ================  ================
 Corner    Ramp, time to 1 %  Ramp overshoot   Dead, time to 1 %  Dead overshoot
@@ -355,9 +356,11 @@ late was 0.38 V at tt, 0.30 V at ss_cold and 0.46 V at ff_hot, against the
 0.5 V project limit, and it is set by the drawn test multiplexer's coupling
 (the schematic read 0.24 V at tt). VREF moved by less than 0.01 mV while
 vddl was lost for 1 ms, recovered within 52.2 us of a brown-out to 1.0 V,
-and settled 7.9 ms into a 10 ms supply ramp. With vddl lost in mode 2 the VREF_RAW gate opens within
-20 us. With vddl lost in mode 1 or 3, the weak pulls open the VBE or current
-gate within 0.3 ms at ss_cold.
+and settled 7.9 ms into a 10 ms supply ramp. With vddl lost in mode 2, the
+NMOS half of the VREF_RAW gate turns off first, and its PMOS half stays on
+until the latch flips on its weak pulls, which takes longer than 20 us at
+every corner. With vddl lost in mode 1 or 3, the weak pulls open the VBE or
+current gate within 0.3 ms at ss_cold.
 
 4.5 Mission mode
 ----------------
